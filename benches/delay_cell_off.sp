@@ -1,0 +1,18 @@
+narzcd delay with the negative-capacitance cell's sources held off
+.include ../spice/narzcd.spice
+.include narzcd_tb.spice
+vdd vdd 0 {vdd}
+iref vdd ibias 10u
+vinp sp 0 pwl(0 {vcm} 1 {vcm})
+
+* the cell's current sources see no gate drive, the bias leg feeding PB2 runs into this source
+vcell_off xdut.pb2 vdd 0
+.csparam vddv={vdd}
+.csparam vcmv={vcm}
+.csparam fastv={fast}
+
+.control
+set num_threads=1
+.include delay.ctl
+.endc
+.end

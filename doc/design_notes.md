@@ -1,0 +1,76 @@
+# Design notes
+
+Failures met while building the first transistor-level narzcd, each with its cause and the fix. Figures are schematic, from the runs named.
+
+## Circuit
+
+### Preamplifier gain below the planned 6 and 2.5
+The plan took the input pair in weak inversion with n near 1.3. The short pfet_01v8 pair reaches a gm/Id of only 11.8 to 14.5 per volt at 125 C, even at 288 um of width, so gain 6 at ss_hot needs a load drop that the pair's headroom at ff_hot (inputs at 0 V, 50 mV past the trip) does not allow. The load was set at 2 x 16 um of res_high_po (11.2 kOhm at tt), the longest that keeps the pair 50 mV out of triode there. The block bench gives a gain of 4.4 to 4.9 in the fast range and 2.0 to 2.1 in the low-power range (6.1 and 2.7 at ss_cold). Not fixed: the offset and delay rows carry the lower gain, and a higher gain needs less cell current on the load or another input device.
+
+### Cross-coupled pair in triode at ff_hot
+At rest each cell device has VSD equal to its VSG. With L = 0.35 um that was 0.25 V against a VDSAT of 0.27 V at ff_hot. L = 0.6 um and W = 3 um restore the margin (86 mV least) and keep gm R at 0.49 (tt) and 0.64 (ss_cold).
+
+### Peaking worst in the low-power range
+The lower cell current puts the cell's corner, gm/2C, close to the output pole, so peaking peaks at ss_cold in the low-power range. The MIM was cut to 2 x 2 um (9.2 fF at tt), about a ninth of one output node, for 1.1 dB there. Between 9 and 21 fF the step time moved by only 0.03 ns.
+
+### Second stage at a low input common mode
+The preamplifier outputs sit at about 0.16 V in the low-power range at tt, because the load is shared by both ranges. X then rises only to the input plus one VSG (0.55 to 0.64 V at tt), and the mirror's diode-side pair device is close to triode. The mirror was made nfet_01v8_lvt with W/L = 40 and the output inverter was pulled down to a 0.49 V threshold with an lvt NMOS and a weak PMOS. What remains is a systematic trip shift of about +3 mV in the low-power range at tt, a headroom margin of 43 mV on the diode-side pair device 50 mV past the trip (headroom bench, tt, low-power), and a low-power stage that does not switch at ff_hot. Not fixed in this cut.
+
+### Second-stage gain and delay
+At 60 uA a side and the area that offset needs, the lvt pair is in strong inversion (gm/I about 7 per volt), so its DC gain is about 16 rather than 30. The channel cannot be longer because of the tail's headroom at ss_cold. The stage alone takes 4.2 ns (rising) and 5.8 ns (falling) on its block bench at tt. Not fixed; the whole-circuit delay at tt is within the limit.
+
+### Mirror ratios built with nf
+Without the kit's compatibility mode, ngspice picks a model bin from the total width, so w = 40 with nf = 20 and twenty w = 2 devices fell into different bins (32.5 against 28.8 uA). The bias mirror was rebuilt from one w = 2, l = 4 unit repeated with m, and every deck now runs with `ngbehavior=hsa` as the sign-off runs do.
+
+### Stacked units for a 1/3 ratio
+Three units in series came out 9.4% low, since a BSIM4 stack is not one long device. The reference became 30 units, so that the smallest leg is one unit.
+
+### PMOS finger width
+At the same VSG, 5 um fingers carry 7.4% more current per micron than 10 um fingers at tt, and the preamplifier tail first came out at 55.4 uA. Every PB diode and every current source now uses 10 um fingers.
+
+### Channel-length modulation in the PMOS mirrors
+The PB1 and PB2 diodes sit at about 1.1 V VSG while their sources run at 0.30 to 0.35 V, which cost about 3% of current. Those two diodes were trimmed to 9.7 um.
+
+### Bias diode VSG at ss_cold
+The PB diodes reach 1.223 V of VSG at ss_cold in the fast range, above the 1.2 V of the headroom table, because pfet_01v8 at L = 1 um and 0.5 uA/um needs it. Not fixed; the NMOS legs still keep 263 mV of margin at 1.57 V.
+
+### Low-power bias current
+The smallest matching PMOS diode is one 10 um finger, so the legs and diodes take 4.4 uA in the low-power range instead of the 3 uA budgeted. The low-power supply current is 53 uA at tt against the 60 uA limit.
+
+### Trip shift in the low-power range
+The function bench failed at ff_cold in the low-power range: the trip point sits at +3.9 mV there (delay bench, ff_cold), so OUT falls about 20 ns before the slow falling crossing of 0.2 mV/ns reaches zero. At rest X equals the mirror's VGS (0.44 V at tt), while the output inverter switches at 0.49 V, and the low-power stage has little gain near rest. Three changes were tried on the whole circuit (function and delay benches at the four corners, trip points from an operating-point scan outside the project):
+
+| Change | Low-power trip, tt / ss_hot / ff_cold (mV) | function | delay_fast, ss_hot (ns) |
+|---|---|---|---|
+| first cut: mirror 30/0.75, inverter PMOS 0.42/0.75, NMOS 8/0.5 | +3.1 / +3.4 / +3.8 | 2 errors at ff_cold | 6.4 |
+| mirror 60/0.5, PMOS 0.42/2, NMOS 12/0.5 | +1.0 / +0.4 / +1.7 | met | 11.9 |
+| mirror 60/0.5, PMOS 0.42/1, NMOS 12/0.5 | not measured | met | 8.6 |
+| mirror 30/0.75, PMOS 0.42/1, NMOS 12/0.5 | not measured | met | 8.2 |
+
+A lower inverter threshold removes the shift but the weaker pull-up slows the falling output in the fast range, so the first cut was kept. One threshold cannot suit X's rest level in both ranges (0.44 V low-power, 0.58 V fast at tt). The fix needs a higher preamplifier output level in the low-power range or a second stage whose rest level does not move with the range.
+
+### Low-power range at ff_hot
+At ff, 125 C, 1.62 V with high resistors (crossings configuration), the low-power second stage never lifts X to the inverter threshold: the pair's common source sits at 0.42 V and the threshold at 0.41 V. Delay, function and zout have no value there. The fast range works at that crossing (5.7 ns, no function error), but 50 mV below the trip the conducting input device keeps only 1 mV of VSD above VDSAT, and the cross-coupled cell device driven hard 50 mV past the trip is in triode (-117 mV).
+
+## Benches and tools
+
+### A deck with .if loses the kit's parameters
+A `.if` block in a bench made ngspice report undefined parameters inside the kit's model files. The delay with the cell's sources held off is therefore its own deck, `delay_cell_off.sp`, which shares the control script `delay.ctl` with `delay.sp`.
+
+### Vectors vanish between analyses
+A vector made with `let` after an analysis belongs to that analysis's plot and is gone after the next one. Values that must survive (trip points, times, the worst margin) are kept in control variables.
+
+### Redirection in control expressions
+`>` and `<` in a `.control` line are redirections, and one run wrote a file named `0.5`. Comparisons use `gt`, `lt`, `ge` and `le`.
+
+### compose and negative numbers
+`compose ... values -50 -50 50` is read as an expression, so the vector came out short. The function bench's waveform is a PWL in the netlist with parameter expressions, and the crossing senses are 1 and 0.
+
+### Device parameters through a variable
+`@m.xdut.$device[vds]` reads `[vds]` as an index into the variable, so the headroom bench lists each device's line explicitly.
+
+### Sentinel values
+Failed measures keep a sentinel of -1, and checks first compared voltages with 0, so a settled output at -45 uV (an undershoot of the kit inverter) read as a failed measure. Voltage checks now test the sentinel against -0.5.
+
+### Trapezoidal drift
+On the bias block bench, mirrored currents crept by several percent over microseconds after an edge. That bench uses `method=gear`.
