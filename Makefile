@@ -3,7 +3,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FAST_TT := --corner tt --samples 0 --at fast=1 --at vcm=0.0,0.3
 
-.PHONY: sim test pytest signoff cell-effect
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/narzcd_*.tcl))
+
+.PHONY: sim test pytest signoff cell-effect layout
 
 # fast-range delay at the typical corner, both common modes
 sim:
@@ -23,3 +27,10 @@ cell-effect:
 	$(SIGNOFF) sim signoff/narzcd.toml delay $(FAST_TT)
 	$(SIGNOFF) sim signoff/narzcd.toml delay_cell_off $(FAST_TT)
 	$(PYTHON) tools/cell_effect.py build/signoff/narzcd.sim.delay/spec/delay build/signoff/narzcd.sim.delay_cell_off/spec/delay_cell_off
+
+# drawn blocks, one Magic script each, written to build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null

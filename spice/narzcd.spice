@@ -1,9 +1,9 @@
 .subckt narzcd VDD VSS INP INM FAST IBIAS OUT
 xbias VDD VSS IBIAS FAST PB1 PB2 PB3 narzcd_bias
-xpre VDD VSS INP INM PB1 OP OM narzcd_preamp
+xpre VDD VSS INP INM PB1 FAST OP OM narzcd_preamp
 xncap VDD VSS OP OM PB2 narzcd_ncap
 xstage2 VDD VSS OP OM PB3 X narzcd_stage2
-xout VDD VSS X XB narzcd_outstage
+xout VDD VSS X PB3 XB narzcd_outstage
 xinv XB VSS VSS VDD VDD OUT sky130_fd_sc_hd__inv_2
 
 * wire loads between blocks

@@ -14,10 +14,10 @@ XS1F PB1 FAST PB1F VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 XM1L PB1L IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1L PB1 FASTB PB1L VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pb2 leg, 5 uA fast, 2 uA low
+* pb2 leg, 5 uA fast, 4/3 uA low for gm R under 0.7 in the low-power range
 XM2F PB2F IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2F PB2 FAST PB2F VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2L PB2L IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2L PB2L IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2L PB2 FASTB PB2L VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pb3 leg, 5 uA fast, 1/3 uA low

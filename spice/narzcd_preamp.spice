@@ -1,8 +1,8 @@
-.subckt narzcd_preamp VDD VSS INP INM PB1 OP OM
+.subckt narzcd_preamp VDD VSS INP INM PB1 FAST OP OM
 * ad, as, pd and ps: diffusion strips 0.29 um long at the ends and 0.28 um
 * between fingers, each terminal taking the area and full perimeter of its strips
 
-* tail
+* tail, 60 uA fast and 24 uA low-power
 XMT CS PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=16.8 as=19.8 pd=123.36 ps=143.96
 
 * input pair, n-well on the common source
@@ -10,16 +10,39 @@ XMT CS PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=16.8 as=19.8 pd=12
 XM1 OM INP CS CS sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=6 ad=8.4 as=11.4 pd=61.68 ps=82.28
 XM2 OP INM CS CS sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=6 ad=8.4 as=11.4 pd=61.68 ps=82.28
 
-* loads, two equal segments a side
-* 32 um in all (11.2 kohm at tt) is the most that keeps the pair 50 mV out of
-* triode at ff_hot with INM at 0 V and INP 50 mV above it
-XR1A OP RP VSS sky130_fd_pr__res_high_po w=1 l=16
-XR1B RP VSS VSS sky130_fd_pr__res_high_po w=1 l=16
-XR2A OM RM VSS sky130_fd_pr__res_high_po w=1 l=16
-XR2B RM VSS VSS sky130_fd_pr__res_high_po w=1 l=16
+* loads, eleven equal units a side: five above the tap, six below it
+* the low-power load is 2.2 times the fast one, for the same pair headroom at
+* 2.5 times less tail current
+XRP1 OP RP1 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP2 RP1 RP2 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP3 RP2 RP3 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP4 RP3 RP4 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP5 RP4 TP VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP6 TP RP6 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP7 RP6 RP7 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP8 RP7 RP8 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP9 RP8 RP9 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP10 RP9 RP10 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRP11 RP10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM1 OM RM1 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM2 RM1 RM2 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM3 RM2 RM3 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM4 RM3 RM4 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM5 RM4 TM VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM6 TM RM6 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM7 RM6 RM7 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM8 RM7 RM8 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM9 RM8 RM9 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM10 RM9 RM10 VSS sky130_fd_pr__res_high_po w=1.41 l=8
+XRM11 RM10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8
+
+* load switches, one a side so that the taps stay apart in the low-power range
+* about 0.4 kohm on at ff_hot, part of the fast load
+XSP TP FAST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSM TM FAST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads, with the pair n-well on CS
 C1 CS VSS 15f
-C2 RP VSS 2f
-C3 RM VSS 2f
+C2 TP VSS 2f
+C3 TM VSS 2f
 .ends narzcd_preamp
