@@ -35,13 +35,4 @@ XD3 PB3 PB3 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58
 * range inverter, long channels for low leakage
 XINVP FASTB FAST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINVN FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire loads
-CFASTB FASTB VSS 3f
-CPB1F PB1F VSS 2f
-CPB1L PB1L VSS 2f
-CPB2F PB2F VSS 2f
-CPB2L PB2L VSS 2f
-CPB3F PB3F VSS 2f
-CPB3L PB3L VSS 2f
 .ends narzcd_bias

@@ -40,9 +40,4 @@ XRM11 RM10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8
 * about 0.4 kohm on at ff_hot, part of the fast load
 XSP TP FAST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSM TM FAST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads, with the pair n-well on CS
-C1 CS VSS 15f
-C2 TP VSS 2f
-C3 TM VSS 2f
 .ends narzcd_preamp
