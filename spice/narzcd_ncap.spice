@@ -15,5 +15,5 @@ XMX2 OM OP S2 S2 sky130_fd_pr__pfet_01v8_lvt w=3 l=0.6 nf=1 ad=0.87 as=0.87 pd=6
 
 * 9 fF at tt against about 80 fF on each output. Peaking at ss_cold in the
 * low-power range sets it, not speed.
-XC1 S1 S2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC1 S1 S2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends narzcd_ncap

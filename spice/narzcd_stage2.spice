@@ -6,8 +6,8 @@ XMT tail PB3 VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=34.8 pd=
 
 * input pair, wells on the common source
 * short and wide for a high gm/id, so that 10 mV at the input steers most of the tail
-XMP1 mirror OP tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMP2 X OM tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMP1 mirror OP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMP2 X OM tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * mirror load at 6 uA/um in the fast range, narrow to keep X light
 * the output stage's nmos copies this length and density
