@@ -68,15 +68,15 @@ cellname create narzcd_ncap
 load narzcd_ncap
 
 # generator geometry
-# contacts sit 0.145 um from each gate and poly pads 0.32 um past the diffusion.
-# A well reaches 0.265 um past its ring, and wells are kept 1.4 um apart.
+# the generator puts contacts 0.145 um from each gate and poly pads 0.32 um
+# past the diffusion, and each well 0.265 um past its ring
 lassign [ring $current] current_ring_x current_ring_y
 lassign [ring $pair] pair_ring_x pair_ring_y
 set current_pitch [expr {$current_l + 0.29}]
 set current_pad [expr {$current_finger_w / 2.0 + 0.32}]
 set pair_pitch [expr {$pair_l + 0.29}]
 set pair_pad [expr {$pair_finger_w / 2.0 + 0.32}]
-set well [expr {0.265 + 0.7}]
+set well [expr {0.265 + 1.4 / 2}]
 
 # the generator centres the cell on plate and bottom contact together,
 # so the plate sits 0.73 um left of the cell origin
