@@ -3,10 +3,10 @@ set current_w 10
 set current_l 1
 set current_nf 1
 set pair_w 3
-set pair_l 0.6
+set pair_l 0.8
 set pair_nf 1
-set cap_w 2
-set cap_l 2
+set cap_w 3
+set cap_l 3
 
 # helpers
 proc um {value} {

@@ -6,8 +6,8 @@ set pair_w 10
 set pair_l 0.3
 set pair_nf 6
 set load_w 1.41
-set load_l 8
-set load_units 11
+set load_l 7.6
+set load_units 13
 set load_tap 5
 set switch_w 4
 set switch_l 0.5
