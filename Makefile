@@ -9,9 +9,12 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/narzcd_*
 
 .PHONY: sim test pytest signoff cell-effect layout
 
-# fast-range delay at the typical corner, both common modes
-sim:
-	$(SIGNOFF) sim signoff/narzcd.toml delay $(FAST_TT)
+# fast-range delay at the typical corner, both common modes; the low-power
+# row's line is left out, since only the fast range runs here
+sim: layout
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/narzcd.toml delay $(FAST_TT) > build/sim.log; status=$$?; \
+	grep -v '^row delay_low' build/sim.log; exit $$status
 
 test: pytest signoff
 
@@ -19,18 +22,22 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs even after one fails, so that all verdicts are printed
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# delay and supply current at tt with the negative-capacitance cell working and held off
-cell-effect:
+# delay and supply current at tt with the negative-capacitance cell working, and
+# held off with the reference raised step by step
+cell-effect: layout
 	$(SIGNOFF) sim signoff/narzcd.toml delay $(FAST_TT)
-	$(SIGNOFF) sim signoff/narzcd.toml delay_cell_off $(FAST_TT)
+	$(SIGNOFF) sim signoff/narzcd.toml delay_cell_off $(FAST_TT) --at iref_ua=10,12,14,16
 	$(PYTHON) tools/cell_effect.py build/signoff/narzcd.sim.delay/spec/delay build/signoff/narzcd.sim.delay_cell_off/spec/delay_cell_off
 
 # drawn blocks, one Magic script each, written to build/layout
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+# always redrawn: a planted fault patches a script in a copy of the project
+build/layout/%.gds: layout/%.tcl FORCE
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+FORCE:
