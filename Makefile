@@ -7,7 +7,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/narzcd_*.tcl))
 
-.PHONY: sim test pytest signoff cell-effect layout
+.PHONY: sim test pytest signoff cell-effect layout pictures
 
 # fast-range delay at the typical corner, both common modes; the low-power
 # row's line is left out, since only the fast range runs here
@@ -34,6 +34,10 @@ cell-effect: layout
 
 # drawn blocks, one Magic script each, written to build/layout
 layout: $(LAYOUTS)
+
+# pictures of the drawn blocks for the documents
+pictures: layout
+	$(PYTHON) tools/layout_png.py $(LAYOUTS) --out doc/img
 
 # always redrawn: a planted fault patches a script in a copy of the project
 build/layout/%.gds: layout/%.tcl FORCE

@@ -25,6 +25,19 @@ let stage2 = -1
 meas tran preamp avg i(vtail1) from=3u to=4u
 meas tran cell avg i(vcell) from=3u to=4u
 meas tran stage2 avg i(vtail2) from=3u to=4u
+let vsg1 = v(vdd) - v(pb1)
+let vsg2 = v(vdd) - v(pb2)
+let vsg3 = v(vdd) - v(pb3)
+let diode1 = -1
+let diode2 = -1
+let diode3 = -1
+meas tran diode1 avg vsg1 from=3u to=4u
+meas tran diode2 avg vsg2 from=3u to=4u
+meas tran diode3 avg vsg3 from=3u to=4u
+if (diode1 le 0) or (diode2 le 0) or (diode3 le 0)
+  echo "error: a bias diode voltage was not measured"
+  quit 1
+end
 if (preamp le 0) or (cell le 0) or (stage2 le 0)
   echo "error: a line carries no current"
   quit 1
@@ -39,12 +52,20 @@ let errors[0] = abs(preamp/preamp_nominal - 1)*100
 let errors[1] = abs(cell/cell_nominal - 1)*100
 let errors[2] = abs(stage2/stage2_nominal - 1)*100
 let line_error = vecmax(errors)
+let diode_vsg = diode1
+if diode2 gt diode_vsg
+  let diode_vsg = diode2
+end
+if diode3 gt diode_vsg
+  let diode_vsg = diode3
+end
 let preamp_ua = preamp*1e6
 let cell_ua = cell*1e6
 let stage2_ua = stage2*1e6
 echo "preamp_tail_ua = $&preamp_ua"
 echo "cell_sources_ua = $&cell_ua"
 echo "stage2_tail_ua = $&stage2_ua"
+echo "diode_vsg_v = $&diode_vsg"
 echo "line_error_pct = $&line_error"
 .endc
 .end

@@ -22,16 +22,7 @@ foreach supply 0 50m
   alter vdd dc = $&supply_level
 
   * trip point at this supply
-  let sweep_low = vcmv - 30m
-  let sweep_high = vcmv + 30m
-  dc vinp $&sweep_low $&sweep_high 0.25m
-  let trip = -1
-  meas dc trip when v(out)=$trip_level cross=1
-  if trip lt -0.5
-    echo "error: no trip point within 30 mV"
-    quit 1
-  end
-  set trip = "$&trip"
+  .include trip_op.ctl
 
   foreach state 0 50m -50m
     let input = $trip + $state

@@ -15,17 +15,10 @@ set num_threads=1
 let half = vddv/2
 
 * bias at the trip point, so the second stage sits in its linear range
-let sweep_low = vcmv - 30m
-let sweep_high = vcmv + 30m
-dc vinp $&sweep_low $&sweep_high 0.1m
-let trip = -1
-meas dc trip when v(out)=$&half cross=1
-if trip lt -0.5
-  echo "error: no trip point within 30 mV"
-  quit 1
-end
-alter vinp dc = $&trip
-let trip_mv = (trip - vcmv)*1e3
+set trip_level = "$&half"
+.include trip_op.ctl
+alter vinp dc = $trip
+let trip_mv = ($trip - vcmv)*1e3
 set trip_mv = "$&trip_mv"
 
 * differential impedance at OP, OM

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had read only the specification, the locked rows and the plan. Their findings R1 to R5 were fixed in the plan. A second reading of the plan and the specification gave the cases S1 to S3. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and what the first transistor-level circuit showed. Figures are schematic, from ``signoff run signoff/narzcd.toml`` and ``signoff run signoff/crossings.toml`` on the first circuit.
+The plan was reviewed before any circuit was designed, by reviewers who had read only the specification, the locked rows and the plan. Their findings R1 to R5 were fixed in the plan. A second reading of the plan and the specification gave the cases S1 to S3. The first circuit led to a revised plan (switched preamplifier loads, an output stage biased from PB3, a lighter second stage), which a reviewer with no part in it read again and worked by hand, giving R6 to R10. T1 is a row added with the revision. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and what the circuit showed. In the column "First circuit" the figures are schematic, from ``signoff run`` on the first circuit. In the column "Revision" they come from ``signoff run`` on ``signoff/narzcd.toml`` (extracted preamplifier, cell and bias), ``signoff/schematic.toml`` (schematic) and the block configurations, as each entry says.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 26 8 24 16 20
+   :widths: 5 22 6 20 14 16 17
 
    * - Case
      - Failing case
@@ -13,51 +13,102 @@ The plan was reviewed before any circuit was designed, by reviewers who had read
      - Fix
      - Covered by
      - First circuit
+     - Revision
    * - R1
      - At ss_cold, 1.57 V, fast range, a regular pfet_01v8 cross-coupled pair and second-stage pair leave the cell's sources 0.03 V or less and the second-stage tail 0.02 to 0.2 V, so the cell is off and the zout rows pass only for that reason.
      - high
      - Both pairs are pfet_01v8_lvt with their wells on their own sources, and every PMOS stack has a headroom bound.
      - headroom bench at every corner, at vdd and vdd minus 50 mV; delay_fast and ripple_shift at ss_cold
      - Fix holds. Least margin at ss_cold, fast range: 55 mV (preamplifier tail, CM 0.3 V, 1.57 V) and 79 mV (second-stage tail). The unfixed plan was not simulated. delay_fast 4.1 to 6.4 ns and ripple_shift at most 0.074 mV at every corner.
+     - Holds with the well of the second-stage pair on VDD: at ss_cold the second-stage tail keeps at least 227 mV and the cell sources 98 mV (headroom row, schematic). delay_fast at ss_cold 3.5 ns, extracted.
    * - R2
      - At ss_hot, CM 0 V, fast range, the input pair's VSD falls to 0.09 to 0.2 V and the conducting device is in triode 50 mV past the trip.
      - high
      - The output level is bounded at ss_hot with the inputs at 0 V, and the pair is a short-channel pfet_01v8.
      - headroom bench at ss_hot, CM 0 V; delay_fast at ss_hot
      - Confirmed as the bound that binds: the input pair is the least-margin device at ss_hot, fast, CM 0 V, with 51 mV. delay_fast there is 6.4 ns.
+     - The input pair keeps at least 54.0 mV at ss_hot (low-power, CM 0 V), headroom row, schematic.
    * - R3
      - At ss_cold, CM 0.3 V, fast range, in the ripple trough, the preamplifier tail keeps only 0.07 to 0.12 V.
      - medium
      - The pair's well is on its common source, its channel is 0.3 um, and the tail is sized for at least 0.15 V of VSD at 1.57 V.
      - headroom bench at ss_cold, CM 0.3 V, vdd minus 50 mV; ripple_shift there
      - Confirmed as the bound that binds there: the tail keeps 55 mV of margin (VSD 0.159 V on the block bench). ripple_shift there (fast range, 10 MHz) is 0.011 mV.
+     - The preamplifier tail keeps 55.1 mV at ss_cold, CM 0.3 V, 1.57 V (headroom row, schematic).
    * - R4
      - The zout and startup rows set no common mode, so every run stops on an undefined parameter.
      - high
      - The locked rows set vcm to 0 and 0.3 V.
      - zout_real, zout_peaking and startup rows
      - Fixed by the lock. Both common modes ran: least real part 10.5 ohm, peaking at most 0.46 dB over 640 runs with mismatch, startup 0 errors at every corner.
+     - Unchanged.
    * - R5
      - A root-sum offset budget of 3.6 mV against a 4 mV sigma from 40 samples misses with about 15% probability for each combination.
      - medium
      - The budget's root sum is held at 3.2 mV or less.
      - offset_sigma row
      - Met with 2.5 to 3.3 mV. The worst, 3.3 mV at low power and CM 0.3 V, is above the 3.0 mV budget because the preamplifier gain is 2.1 rather than 2.5, so the second stage's share is larger.
+     - Offset sigma 2.32 to 2.37 mV over the four combinations, extracted; the preamplifier gain is now 4.6 to 6.2 in both ranges.
    * - S1
      - At ff, 125 C, 1.62 V with high resistors (a crossing that no locked corner covers), CM 0 V, fast range, the input pair's threshold is about 0.1 V lower than at ss_hot, so the pair nears triode at the trip and is in triode 50 mV before a step.
      - high
      - The load was sized at this crossing, and the crossings get a configuration of their own (``signoff/crossings.toml``) with headroom, delay, function and zout rows at ff_hot, ss_hot_low and ff_cold_high.
      - crossing rows in ``signoff/crossings.toml``
      - Confirmed: 50 mV below the trip the conducting input device keeps 1 mV of margin at ff_hot. The fast range still decides in 5.7 ns with no function error there. The low-power range does not switch at ff_hot (second stage), which stays open.
+     - At ff_hot the input pair is no longer the least-margin device; the cell device past the trip is (see R6 and the pending list). Low-power delay, function and trip point are met there (schematic).
    * - S2
      - ``model.delay_error_pct`` has only an upper limit, so a signed error lets a model 40% too fast pass, and comparing only the worst delay of each hides an error in the other direction.
      - high
      - The error is the largest absolute relative error over the rising and falling steps, each against the transistors' delay in the same direction.
      - model_delay row, once the model bench exists
      - Not built yet. The definition is part of the model's description.
+     - Still open with the model.
    * - S3
      - A linear VDD-to-offset coupling with one pole gives zero mean trip shift under a symmetric square ripple at any frequency, so the model's ripple sweep shows nothing while the transistors shift.
      - medium
      - The model gets a smooth even-order supply term beside the coupling, both fitted to transistor ripple runs at each corner, and the sweep records the model's shift beside the transistors' at 10 and 50 MHz.
      - model bench and the ripple-frequency sweep, once built
      - Not built yet. The transistors shift by at most 0.074 mV at 10 MHz and 0.077 mV at 50 MHz, so the term is small, but it must still be fitted and compared.
+     - Still open with the model. The transistors shift by at most 0.022 mV at 10 and 50 MHz, extracted.
+   * - R6
+     - At ss_hot, and at ff, 125 C, 1.62 V, low-power range, CM 0 V, 50 mV past the trip, a load with the fast range's output level leaves the input pair in triode, and a w = 1, l = 0.5 um load switch adds about 0.1 V in the fast range.
+     - high
+     - Thirteen equal res_high_po units a side, five above the tap: the low-power load is 2.6 times the fast one, sized for the pair's headroom. The w = 3, l = 0.5 um switch counts in the fast load.
+     - headroom row at ss_hot and ff_hot, both ranges (schematic)
+     - Not built then.
+     - Met at ss_hot: the pair keeps at least 54.0 mV in the low-power range. At ff_hot the pair is not the least-margin device, but the row misses there on the cell device (pending list).
+   * - R7
+     - At ss_cold and at ff, -40 C, 1.98 V with high resistors, low-power range, the cell's gm R reaches 0.8 to 0.9, so the real part of the output impedance turns negative over the mismatch runs.
+     - high
+     - The low-power PB2 leg is cut to 4 units (1.33 uA a side) and the cross-coupled pair is w = 3, l = 0.8 um.
+     - zout_real and zout_peaking with 40 samples; crossing zout rows at ff_cold_high
+     - Not built then.
+     - gm R at most 0.56 in either range at ss_cold and ff_cold_high (operating point of the headroom deck, schematic). The zout rows' results are in the README.
+   * - R8
+     - In the fast range at tt and ss_hot, a k = 0.25 pull-up at the tail's density puts 29 fF on XB and 11 um2 of gate on X, and the low-power XB edge takes 12 to 16 ns.
+     - medium
+     - k = 1/8 with a short-channel pull-up (w = 9, l = 0.5 um), and an output NMOS of one 5 um finger at the mirror's finger width and l = 0.5 um (2.5 um2 on X).
+     - delay_fast and delay_low at ss_hot, extracted
+     - Not built then.
+     - delay_fast 3.8 ns and delay_low 17.0 ns at ss_hot, 18.1 ns at worst (ss_cold), extracted. The low-power delay is set by the XB edge at 1 uA.
+   * - R9
+     - A schematic configuration holding only the crossings never runs headroom at ss_cold or ss_hot, where it binds.
+     - medium
+     - ``signoff/schematic.toml`` holds the four locked corners and the three crossings; the crossing rows name their corners with a reason.
+     - headroom row at seven corners
+     - Not built then.
+     - The row runs at seven corners and binds at ss_hot (input pair, 54.0 mV) and ss_cold (preamplifier tail, 55.1 mV).
+   * - R10
+     - Once the bias block is drawn, a schematic-only circuit fault leaves the extracted netlist unchanged, so only LVS fails.
+     - medium
+     - A circuit fault in a drawn block patches its Magic script and its schematic alike, with ``make layout`` as its build.
+     - the faults check of ``signoff run``
+     - Not built then.
+     - The swapped inputs patch both files and are caught by the function row. The leg-count fault is not built yet.
+   * - T1
+     - A trip point that moves systematically with corner or range (the first circuit's +3 to +8.7 mV) passes the offset sigma row, which judges the spread only.
+     - medium
+     - Own rows hold the nominal trip point between -1 and +1 mV at every corner, both ranges and both common modes.
+     - trip_systematic (extracted) and crossing_trip_systematic (schematic)
+     - +3 to +8.7 mV in the low-power range.
+     - -0.14 to +0.23 mV at the locked corners, extracted.

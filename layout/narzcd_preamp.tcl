@@ -9,7 +9,7 @@ set load_w 1.41
 set load_l 7.6
 set load_units 13
 set load_tap 5
-set switch_w 4
+set switch_w 3
 set switch_l 0.5
 
 # pitches and offsets below follow the kit generators' own geometry

@@ -41,7 +41,8 @@ XRM12 RM11 RM12 VSS sky130_fd_pr__res_high_po w=1.41 l=7.6
 XRM13 RM12 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.6
 
 * load switches, one a side so that the taps stay apart in the low-power range
-* about 0.4 kohm on at ff_hot, part of the fast load
-XSP TP FAST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSM TM FAST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* part of the fast load: w = 2 took 34 mV from the input pair at ss_hot, w = 4 left the
+* fast gain at 4.47 there
+XSP TP FAST VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSM TM FAST VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends narzcd_preamp

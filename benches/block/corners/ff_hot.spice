@@ -1,18 +1,0 @@
-* ff_hot: ff devices, high passives, 125 C, 1.62 V
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.temp 125
-.param vdd=1.62

@@ -1,8 +1,8 @@
 # Design notes
 
-Failures met while building the first transistor-level narzcd, each with its cause and the fix. Figures are schematic, from the runs named.
+Failures met while building narzcd, each with its cause and the fix. The first part covers the first transistor-level circuit, whose figures are schematic. The second covers the revision with the switched preamplifier load, the PB3 output stage and the drawn core, and names for each figure whether it is schematic or extracted.
 
-## Circuit
+## First circuit
 
 ### Preamplifier gain below the planned 6 and 2.5
 The plan took the input pair in weak inversion with n near 1.3. The short pfet_01v8 pair reaches a gm/Id of only 11.8 to 14.5 per volt at 125 C, even at 288 um of width, so gain 6 at ss_hot needs a load drop that the pair's headroom at ff_hot (inputs at 0 V, 50 mV past the trip) does not allow. The load was set at 2 x 16 um of res_high_po (11.2 kOhm at tt), the longest that keeps the pair 50 mV out of triode there. The block bench gives a gain of 4.4 to 4.9 in the fast range and 2.0 to 2.1 in the low-power range (6.1 and 2.7 at ss_cold). Not fixed: the offset and delay rows carry the lower gain, and a higher gain needs less cell current on the load or another input device.
@@ -52,7 +52,7 @@ A lower inverter threshold removes the shift but the weaker pull-up slows the fa
 ### Low-power range at ff_hot
 At ff, 125 C, 1.62 V with high resistors (crossings configuration), the low-power second stage never lifts X to the inverter threshold: the pair's common source sits at 0.42 V and the threshold at 0.41 V. Delay, function and zout have no value there. The fast range works at that crossing (5.7 ns, no function error), but 50 mV below the trip the conducting input device keeps only 1 mV of VSD above VDSAT, and the cross-coupled cell device driven hard 50 mV past the trip is in triode (-117 mV).
 
-## Benches and tools
+## Benches and tools, first circuit
 
 ### A deck with .if loses the kit's parameters
 A `.if` block in a bench made ngspice report undefined parameters inside the kit's model files. The delay with the cell's sources held off is therefore its own deck, `delay_cell_off.sp`, which shares the control script `delay.ctl` with `delay.sp`.
@@ -74,3 +74,44 @@ Failed measures keep a sentinel of -1, and checks first compared voltages with 0
 
 ### Trapezoidal drift
 On the bias block bench, mirrored currents crept by several percent over microseconds after an edge. That bench uses `method=gear`.
+
+## Revision: switched load, PB3 output stage, drawn core
+
+### Output stage threshold above the balance point
+The first output stage had a pull-up of w = 12, l = 0.5 um against a tail of l = 1 um, and an NMOS of w = 2.5 um against mirror fingers of 5 um. At tt in the fast range it carried 20 uA instead of the 15 uA of k = 1/8, so the stage switched with X at 0.705 V while the second stage balanced at 0.664 V (DC sweep of the delay deck, schematic). With a second-stage gain of only about 5 that put the trip point at +2.2 mV. The NMOS was made one finger of the mirror's finger width and length, and the pull-up was cut to w = 9 um, which carries 14.5 uA against a 119 uA tail at tt (k = 0.121, and 0.110 at ss_cold). The nominal trip point then lies within -0.14 to +0.23 mV at every locked corner (trip_systematic row, extracted).
+
+### A wide second-stage pair slows the preamplifier
+A pair of w = 48, l = 0.5 um with a w = 16 mirror met the trip point but took the fast-range delay at tt from 2.8 to 4.65 ns. The waveforms showed OP and OM crossing 3.2 ns after the step, since the pair's gates had doubled the capacitance on them. The pair went back to w = 40, l = 0.35 um (3.0 ns at tt, schematic).
+
+### Second-stage diode-side device in triode 50 mV past the trip
+With the lvt pair at w = 40, l = 0.35 um and a w = 10, l = 0.75 mirror, the pair device on the mirror's diode side kept 54 mV of margin at rest and -91 mV 50 mV past the trip at tt, fast range (headroom bench, schematic), since it then carries the whole tail into a mirror at 12 uA/um. A w = 20, l = 0.5 um mirror gained about 80 mV. The rest came from tying the pair's n-well to VDD instead of its common source: the body effect raises its VSG by about 0.17 V, which the second-stage tail can spare (445 mV of margin at ss_cold before the change, 227 mV after). The least margin at the four locked corners went from -122 to +54 mV. The plan had the well on the common source, and the design review records the change.
+
+### Preamplifier gain after the headroom trim
+Eleven units of w = 1.41, l = 8 um (five above the tap) left the input pair 48.5 mV of margin at ss_hot in the fast range. Shortening the units to l = 7.2 um restored it but dropped the gain to 4.3 to 4.4 at tt and ss_hot, and the low-power range had margin to spare (112 mV at ss_hot). The loads became thirteen units of l = 7.6 um a side, five above the tap and eight below, which gives a low-power load 2.6 times the fast one instead of the planned 2.2. That left 4.47 at ss_hot in the fast range. A w = 2 um load switch raised it to 4.71 but cost the input pair 34 mV at ss_hot, so the switch is w = 3, l = 0.5 um, and the gain is 4.55 to 6.24 over the locked corners in both ranges (preamp_ac bench, extracted).
+
+### Cell device 50 mV past the trip in the low-power range
+The larger low-power load swings OP and OM further, and the cross-coupled device whose gate goes low kept only 40 to 44 mV at ss_hot (headroom bench, schematic). A longer channel raises its VSG. l = 1 um with w = 2 um starved the cell's current sources at ss_cold (34 mV), while w = 3, l = 0.8 um gave at least 53.7 mV at every locked corner with gm R at most 0.56.
+
+### Cell capacitor against peaking
+With the cell's loop now lighter, peaking rose steeply with the MIM: 0.3 dB at 2 x 2 um, 1.5 dB at 3 x 3 um and 2.4 dB at 4 x 4 um (zout bench, ss_cold, low-power, CM 0.3 V, 40 samples, schematic), for about 0.1 ns of delay at tt per step. 3 x 3 um was kept.
+
+### Headroom at the crossings
+At ff, 125 C, 1.62 V the cross-coupled device whose gate goes low is in triode 50 mV past the trip (-55 to -103 mV), and at ss, 125 C with low resistors the second-stage diode-side device keeps 12 to 16 mV in the fast range (headroom bench, schematic). Raising the cell's VSG further starves its sources at ss_cold, and the preamplifier's output level is held down by the input pair at ss_hot. Both stay open.
+
+### Block benches at the crossings
+The preamplifier, cell and bias benches (preamp_ac, ncap_z, bias_lines) were run once outside CI at ff_hot, ss_hot_low and ff_cold_high, on the extracted blocks, through a copy of each block configuration with those corners. Every block works there. The preamplifier's gain is 4.4 to 4.8 at ff_hot, 6.1 to 6.5 at ff_cold_high, and 3.6 to 3.7 at ss_hot_low, where the low resistors take it below the planned 4.5. The cell's negative capacitance is 21 to 28 fF and the bias lines are within 4.1% of their ratios.
+
+### Magic device generators in batch
+Three failures recur in all three layout scripts. `magic::gencell` with an instance name changed the edit cell to the generated cell, so devices are made with `magic::gencell_makecell` and placed with `getcell`. The generators and the kit's contact procedures read the box in internal units, and drew devices without contacts while Magic was set to microns, so the scripts stay in internal units and write coordinates with a `um` suffix. A guard ring with contacts on two adjacent sides breaks the contact and metal1 rules at its corners, so each ring carries metal on two opposite sides only.
+
+### Layout rules met on the way
+The generator's unused gate pads are under the metal1 minimum area, so each pad is widened to 0.26 x 0.32 um. Metal3 wires narrower than their via pads left notches, so wires are drawn at the pad width. The MIM needs 1.2 um to other metal3 and 1.34 um to its neighbours, so it sits 2 um below the crossed gate tracks. Labels placed on via positions moved onto the via layers, so ports sit on bare metal between contacts.
+
+### Input pair in one diffusion
+Two halves of three fingers in the order A B B A put a drain at both ends of the row, where a shorted dummy would join OM to CS. The pair was drawn as units of two fingers around one drain, in the order A B B A A B with a dummy finger at each end on CS, which LVS drops. The centroids of the two devices then differ by 0.39 um.
+
+### Tcl arithmetic
+`-$x` with a negative `x` reads as `--2.95`, and `$load_l / 2` truncated to an integer for a whole-number length. Negation and division are done inside `expr` with floating-point constants.
+
+### Variables in ngspice control blocks
+`let` vectors made after an `op` were gone after the following `ac`, so the preamplifier bench keeps its output level in a control variable.
