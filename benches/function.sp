@@ -60,7 +60,7 @@ let errors = 0
 let out_start = -1
 meas tran out_start find v(out) at=$&unit
 if (out_start gt 0.1*vddv) or (out_start lt -0.5)
-  echo "error: OUT is not low at the start"
+  echo "start: OUT is not low"
   let errors = errors + 1
 end
 

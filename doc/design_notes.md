@@ -115,3 +115,9 @@ Two halves of three fingers in the order A B B A put a drain at both ends of the
 
 ### Variables in ngspice control blocks
 `let` vectors made after an `op` were gone after the following `ac`, so the preamplifier bench keeps its output level in a control variable.
+
+### DC sweeps under the kit's compatibility mode
+With `ngbehavior=hsa`, which the sign-off runs set, every point of a DC sweep costs a whole operating point (75 ms against 0.7 ms without it, zout deck at tt), and a zout run with its 601-point sweep for the trip point took 45 s instead of 2 s. The 640 zout runs would have taken about 19 minutes on 8 cores. The zout and headroom benches now find the trip point by bisection on operating points (`trip_op.ctl`, 18 operating points, about 4 s a run), which also gives a finer trip point than the 0.1 mV sweep.
+
+### A start-up error that voided the function runs
+The function bench printed a line starting with `error:` when OUT was not low at the start. Sign-off takes such a line as a failed run, so the swapped-inputs fault, whose OUT starts high, gave no value instead of a count of errors, and the fault was not caught. The line now reads `start: OUT is not low`, and it still counts as one error.
