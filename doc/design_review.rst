@@ -83,7 +83,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had read
      - The low-power PB2 leg is cut to 4 units (1.33 uA a side) and the cross-coupled pair is w = 3, l = 0.8 um.
      - zout_real and zout_peaking with 40 samples; crossing zout rows at ff_cold_high
      - Not built then.
-     - gm R at most 0.56 in either range at ss_cold and ff_cold_high (operating point of the headroom deck, schematic). The zout rows' results are in the README.
+     - gm R at most 0.56 in either range at ss_cold and ff_cold_high (operating point of the headroom deck at the trip point, run outside CI, schematic). The zout rows' results are in the README.
    * - R8
      - In the fast range at tt and ss_hot, a k = 0.25 pull-up at the tail's density puts 29 fF on XB and 11 um2 of gate on X, and the low-power XB edge takes 12 to 16 ns.
      - medium
