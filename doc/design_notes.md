@@ -96,7 +96,15 @@ The larger low-power load swings OP and OM further, and the cross-coupled device
 With the cell's loop now lighter, peaking rose steeply with the MIM: 0.3 dB at 2 x 2 um, 1.5 dB at 3 x 3 um and 2.4 dB at 4 x 4 um (zout bench, ss_cold, low-power, CM 0.3 V, 40 samples, schematic), for about 0.1 ns of delay at tt per step. 3 x 3 um was kept.
 
 ### Headroom at the crossings
-At ff, 125 C, 1.62 V the cross-coupled device whose gate goes low is in triode 50 mV past the trip (-55 to -103 mV), and at ss, 125 C with low resistors the second-stage diode-side device keeps 12 to 16 mV in the fast range (headroom bench, schematic). Raising the cell's VSG further starves its sources at ss_cold, and the preamplifier's output level is held down by the input pair at ss_hot. Both stay open.
+At ff, 125 C, 1.62 V the cross-coupled device whose gate goes low is in triode 50 mV past the trip (-58.4 to -102.6 mV), and at ss, 125 C with low resistors the second-stage diode-side device keeps 18.4 to 22.3 mV in the fast range (headroom row, schematic, CI run). Three changes were tried on the schematic (headroom bench at all seven corners):
+
+| Change | ff_hot, least (mV) | ss_hot_low, fast (mV) | Cost elsewhere |
+|---|---|---|---|
+| cell pair w = 2, l = 1 um | -80 to -89 low-power, -44.6 fast (second stage) | 12.4 to 16.0 | cell sources at ss_cold 34 to 44 mV |
+| cell pair w = 3, l = 0.8 um (kept) | -58.4 to -102.6 | 18.4 to 22.3 | none |
+| load switch w = 2 um instead of 3 | -62.5 to -102.6 | 29.2 to 33.6 | input pair at ss_hot 35.9 mV |
+
+Raising the cell's VSG starves its sources at ss_cold, and the preamplifier's output level is held down by the input pair at ss_hot, so neither crossing can be met without losing a locked corner. Both stay open.
 
 ### Block benches at the crossings
 The preamplifier, cell and bias benches (preamp_ac, ncap_z, bias_lines) were run once outside CI at ff_hot, ss_hot_low and ff_cold_high, on the extracted blocks, through a copy of each block configuration with those corners. Every block works there. The preamplifier's gain is 4.4 to 4.8 at ff_hot, 6.1 to 6.5 at ff_cold_high, and 3.6 to 3.7 at ss_hot_low, where the low resistors take it below the planned 4.5. The cell's negative capacitance is 21 to 28 fF and the bias lines are within 4.1% of their ratios.
