@@ -77,6 +77,8 @@ On the bias block bench, mirrored currents crept by several percent over microse
 
 ## Revision: switched load, PB3 output stage, drawn core
 
+The switched load and the PB3 output stage remove the causes of the first circuit's low-power failures above (the trip shift, the missing decision at ff_hot and the second stage near triode at ss_hot). The low-power trip point is now within -0.09 to +0.54 mV at all seven corners, and the function rows are met there.
+
 ### Output stage threshold above the balance point
 The first output stage had a pull-up of w = 12, l = 0.5 um against a tail of l = 1 um, and an NMOS of w = 2.5 um against mirror fingers of 5 um. At tt in the fast range it carried 20 uA instead of the 15 uA of k = 1/8, so the stage switched with X at 0.705 V while the second stage balanced at 0.664 V (DC sweep of the delay deck, schematic). With a second-stage gain of only about 5 that put the trip point at +2.2 mV. The NMOS was made one finger of the mirror's finger width and length, and the pull-up was cut to w = 9 um, which carries 14.5 uA against a 119 uA tail at tt (k = 0.121, and 0.110 at ss_cold). The nominal trip point then lies within -0.14 to +0.23 mV at every locked corner (trip_systematic row, extracted).
 
