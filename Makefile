@@ -45,3 +45,23 @@ build/layout/%.gds: layout/%.tcl FORCE
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
 FORCE:
+
+.PHONY: curves plots
+
+CURVES := build/curves
+
+# datasheet curves at tt, recorded in doc/data: offset of every mismatch sample,
+# then the preamplifier's gain and output impedance with nominal devices
+curves: layout
+	$(SIGNOFF) sim signoff/narzcd.toml offset --corner tt --samples 40 --at fast=0,1 --at vcm=0.0,0.3 --out $(CURVES)/offset
+	$(PYTHON) tools/curves.py offset $(CURVES)/offset --config signoff/narzcd.toml --fast 0,1 --vcm 0.0,0.3 \
+		--csv doc/data/offset_tt.csv --summary doc/data/offset_tt_summary.csv
+	$(SIGNOFF) sim signoff/preamp.toml preamp_ac --corner tt --at fast=0,1 --at vcm=0.0 --out $(CURVES)/preamp_ac
+	$(PYTHON) tools/curves.py preamp_gain $(CURVES)/preamp_ac --config signoff/preamp.toml --fast 0,1 --vcm 0.0 \
+		--csv doc/data/preamp_gain_tt.csv
+	$(SIGNOFF) sim signoff/narzcd.toml zout --corner tt --samples 0 --at fast=0,1 --at vcm=0.0 --out $(CURVES)/zout
+	$(PYTHON) tools/curves.py zout_real $(CURVES)/zout --config signoff/narzcd.toml --fast 0,1 --vcm 0.0 \
+		--csv doc/data/zout_real_tt.csv
+
+plots:
+	$(PYTHON) tools/plots.py doc/data/*.csv --out doc/img

@@ -39,5 +39,10 @@ echo "output_level_v = $level"
 echo "bandwidth_mhz = $&bandwidth_mhz"
 echo "gbw_mhz = $&gbw_mhz"
 echo "gain = $&gain_dc"
+
+* curve for the datasheet, written after the figures so that a failed write costs none
+set wr_vecnames
+set wr_singlescale
+wrdata preamp_gain.dat gain
 .endc
 .end

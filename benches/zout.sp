@@ -28,6 +28,8 @@ ac dec 20 1k 10g
 let zd = v(xdut.op) - v(xdut.om)
 let re_min = vecmin(real(zd))
 set re_min = "$&re_min"
+let re_z = real(zd)
+set impedance_plot = $curplot
 
 * differential gain, INP minus INM to OP minus OM
 alter iop acmag=0
@@ -43,5 +45,11 @@ echo "trip_mv = $trip_mv"
 echo "gain_dc = $&gain_dc"
 echo "re_min_ohm = $re_min"
 echo "peaking_db = $&peaking"
+
+* curve for the datasheet, written after the figures so that a failed write costs none
+set wr_vecnames
+set wr_singlescale
+setplot $impedance_plot
+wrdata zout_real.dat re_z
 .endc
 .end

@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Datasheet figures from the CSV files of doc/data."""
+import argparse
+import math
+import pathlib
+import sys
+import textwrap
+from dataclasses import dataclass
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+WIDTH_IN = 6.4
+HEIGHT_IN = 4.0
+DPI = 100
+LARGEST_PNG_BYTES = 60_000
+RANGES = {1.0: "fast range", 0.0: "low-power range"}
+
+
+@dataclass
+class Table:
+    path: pathlib.Path
+    comment: str
+    columns: dict
+
+    def column(self, name):
+        if name not in self.columns:
+            raise ValueError(f"{self.path}: no column {name}")
+        return self.columns[name]
+
+    def groups(self, *names):
+        """Row masks for each combination of the named columns, in sorted order."""
+        keys = np.column_stack([self.column(name) for name in names])
+        return {tuple(key): np.all(keys == key, axis=1) for key in sorted({tuple(row) for row in keys})}
+
+
+def read_table(path):
+    """A header line, a '#' line naming the run, then rows of numbers."""
+    path = pathlib.Path(path)
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise ValueError(f"{path}: needs a header, a comment and at least one row")
+    header = [name.strip() for name in lines[0].split(",")]
+    if lines[0].startswith("#") or not all(header) or len(set(header)) != len(header):
+        raise ValueError(f"{path}:1: unreadable header: {lines[0]}")
+    if not lines[1].startswith("#") or not lines[1][1:].strip():
+        raise ValueError(f"{path}:2: no comment line naming the run")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            row = []
+        if len(row) != len(header) or not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}:{number}: unreadable row: {line}")
+        rows.append(row)
+    values = np.array(rows)
+    return Table(path, lines[1][1:].strip(), {name: values[:, index] for index, name in enumerate(header)})
+
+
+FIGURES = {}
+
+
+def figure(*stems):
+    """Register a figure drawn from the tables of these CSV stems; the PNG takes the first stem."""
+    def register(function):
+        FIGURES[stems] = function
+        return function
+    return register
+
+
+def new_figure(title, comment, rows=1, columns=1):
+    fig, axes = plt.subplots(rows, columns, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, squeeze=False)
+    fig.suptitle(title, fontsize=10)
+    fig.text(0.01, 0.01, textwrap.fill(comment, 125), fontsize=6, va="bottom", color="0.3")
+    return fig, axes
+
+
+def range_label(fast):
+    if fast not in RANGES:
+        raise ValueError(f"fast = {fast:g} is neither range")
+    return RANGES[fast]
+
+
+@figure("offset_tt", "offset_tt_summary")
+def offset_histogram(samples, summary):
+    offset = samples.column("offset_mv")
+    sample_groups = samples.groups("fast", "vcm_v")
+    summary_groups = summary.groups("fast", "vcm_v")
+    if list(sample_groups) != list(summary_groups):
+        raise ValueError(f"{samples.path} and {summary.path} hold different combinations")
+    fast_values = sorted({fast for fast, _ in sample_groups}, reverse=True)
+    vcm_values = sorted({vcm for _, vcm in sample_groups})
+
+    step = 0.5
+    low = math.floor(offset.min() / step) * step
+    high = math.ceil(offset.max() / step) * step
+    edges = np.arange(low, high + step / 2, step) if high > low else np.array([low - step, low + step])
+
+    fig, axes = new_figure("Input offset at tt, mismatch samples, extracted", samples.comment,
+                           len(fast_values), len(vcm_values))
+    for (fast, vcm), mask in sample_groups.items():
+        row = summary_groups[(fast, vcm)]
+        if np.count_nonzero(row) != 1 or summary.column("samples")[row][0] != np.count_nonzero(mask):
+            raise ValueError(f"{summary.path}: sample count of fast {fast:g}, vcm {vcm:g} does not match")
+        mean, sigma, upper = (summary.column(name)[row][0] for name in ("mean_mv", "sigma_mv", "sigma_upper_95_mv"))
+        axis = axes[fast_values.index(fast)][vcm_values.index(vcm)]
+        axis.hist(offset[mask], bins=edges, color="tab:blue", edgecolor="white")
+        axis.axvline(mean, color="black", linestyle="--", linewidth=0.8)
+        axis.set_title(f"{range_label(fast)}, CM {vcm:.1f} V", fontsize=8)
+        axis.text(0.02, 0.95, f"mean {mean:+.2f} mV\nsigma {sigma:.2f} mV\n95% bound {upper:.2f} mV",
+                  transform=axis.transAxes, fontsize=7, va="top")
+        axis.tick_params(labelsize=7)
+    for axis in axes[-1]:
+        axis.set_xlabel("offset (mV)", fontsize=8)
+    for row in axes:
+        row[0].set_ylabel("samples", fontsize=8)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return fig
+
+
+def frequency_plot(table, heading, title, ylabel, scale=None):
+    frequency = table.column("frequency_hz")
+    values = table.column(heading) if scale is None else scale(table.column(heading))
+    fig, axes = new_figure(title, table.comment)
+    axis = axes[0][0]
+    for (fast, vcm), mask in table.groups("fast", "vcm_v").items():
+        axis.plot(frequency[mask], values[mask], label=f"{range_label(fast)}, CM {vcm:.1f} V")
+    axis.set_xscale("log")
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=7)
+    return fig, axis
+
+
+@figure("preamp_gain_tt")
+def preamp_gain(table):
+    if np.any(table.column("gain") <= 0):
+        raise ValueError(f"{table.path}: a gain magnitude is not positive")
+    fig, _ = frequency_plot(table, "gain", "Preamplifier differential gain at tt, extracted preamplifier",
+                            "gain (dB)", lambda gain: 20 * np.log10(gain))
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return fig
+
+
+@figure("zout_real_tt")
+def output_impedance(table):
+    fig, axis = frequency_plot(table, "re_z_ohm", "Real part of the differential output impedance at tt, extracted",
+                               "Re Z at OP, OM (ohm)")
+    # a negative real part must show, so the log axis gets a linear band around zero
+    if np.all(table.column("re_z_ohm") > 0):
+        axis.set_yscale("log")
+    else:
+        axis.set_yscale("symlog", linthresh=1.0)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return fig
+
+
+def draw(tables, out):
+    """Every registered figure whose tables are given; every given table must be drawn."""
+    unused = set(tables)
+    written = []
+    for stems, function in FIGURES.items():
+        present = [stem for stem in stems if stem in tables]
+        if not present:
+            continue
+        if len(present) != len(stems):
+            missing = sorted(set(stems) - set(present))
+            raise ValueError(f"{function.__name__} needs {', '.join(missing)} as well")
+        fig = function(*(tables[stem] for stem in stems))
+        path = pathlib.Path(out) / f"{stems[0]}.png"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        fig.savefig(path, dpi=DPI)
+        plt.close(fig)
+        if path.stat().st_size > LARGEST_PNG_BYTES:
+            raise ValueError(f"{path}: {path.stat().st_size} bytes, more than {LARGEST_PNG_BYTES}")
+        unused -= set(stems)
+        written.append(path)
+    if unused:
+        raise ValueError(f"no figure reads {', '.join(sorted(unused))}")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("tables", nargs="+", help="CSV files")
+    parser.add_argument("--out", required=True, help="folder for the PNG files")
+    args = parser.parse_args(argv)
+    try:
+        tables = {pathlib.Path(path).stem: read_table(path) for path in args.tables}
+        for path in draw(tables, args.out):
+            print(f"{path}: {path.stat().st_size} bytes")
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
