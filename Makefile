@@ -7,7 +7,9 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/narzcd_*.tcl))
 
-.PHONY: sim test pytest signoff cell-effect layout pictures
+OPENVAF ?= openvaf
+
+.PHONY: sim test pytest signoff cell-effect layout pictures model
 
 # fast-range delay at the typical corner, both common modes; the low-power
 # row's line is left out, since only the fast range runs here
@@ -22,7 +24,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs even after one fails, so that all verdicts are printed
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # delay and supply current at tt with the negative-capacitance cell working, and
@@ -31,6 +33,13 @@ cell-effect: layout
 	$(SIGNOFF) sim signoff/narzcd.toml delay $(FAST_TT)
 	$(SIGNOFF) sim signoff/narzcd.toml delay_cell_off $(FAST_TT) --at iref_ua=10,12,14,16
 	$(PYTHON) tools/cell_effect.py build/signoff/narzcd.sim.delay/spec/delay build/signoff/narzcd.sim.delay_cell_off/spec/delay_cell_off
+
+# behavioural model, compiled for ngspice
+model: build/model/narzcd.osdi
+
+build/model/narzcd.osdi: model/narzcd.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # drawn blocks, one Magic script each, written to build/layout
 layout: $(LAYOUTS)

@@ -1,0 +1,790 @@
+#!/usr/bin/env python3
+"""Fits the Verilog-A model to block runs at the run's corner and compares its delay with the transistors'."""
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BLOCKS = ["xbias", "xpre", "xncap", "xstage2", "xout", "xinv"]
+KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
+RANGES = {"fast": 1, "low": 0}
+OUTSTAGE_SHIFTS = [-0.15, -0.075, 0.0, 0.1, 0.3]
+RAIL_OFFSETS = [0.02, 0.05, 0.1, 0.2, 0.3]
+SUPPLY_STEP = 0.05
+BISECTIONS = 18
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_FAST", "SIGNOFF_VCM", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit("error: not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def kit_cells(pdk_root):
+    library = pathlib.Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    cells = []
+    for name in KIT_CELLS:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            raise SystemExit(f"error: {name} is not in the kit's cell netlist")
+        cells.append(match.group(0))
+    return "\n".join(cells) + "\n"
+
+
+def top_netlist():
+    """Instance and capacitor lines of the narzcd subcircuit, as token lists."""
+    text = (ROOT / "spice/narzcd.spice").read_text()
+    body = re.search(r"^\.subckt narzcd (.*?)$(.*?)^\.ends", text, re.M | re.S)
+    if not body:
+        raise SystemExit("error: no narzcd subcircuit in spice/narzcd.spice")
+    ports = body.group(1).split()
+    lines = [line.split() for line in body.group(2).splitlines()
+             if line.strip() and not line.startswith("*")]
+    return ports, lines
+
+
+# fixtures
+
+def fixture(tag, keep, split_supply=False, shared=()):
+    """Blocks of the top level, named as there, with nodes prefixed by tag.
+
+    With split_supply every block draws through its own zero-volt source, so
+    its current can be read. VSS is ground, FAST is the shared range node and
+    the nodes in shared (bias lines) come from the bias of fixture s.
+    """
+    _, lines = top_netlist()
+
+    def node(name):
+        if name == "VSS":
+            return "0"
+        if name == "FAST":
+            return "fast"
+        if name in shared:
+            return f"s_{name.lower()}"
+        return f"{tag}_{name.lower()}"
+
+    out = []
+    kept_nodes = set()
+    for tokens in lines:
+        if tokens[0].lower().startswith("x") and tokens[0] in keep:
+            nodes = [node(n) for n in tokens[1:-1]]
+            if split_supply:
+                nodes = [f"{tag}_vdd_{tokens[0]}" if n == f"{tag}_vdd" else n for n in nodes]
+                out.append(f"v{tag}_{tokens[0]} {tag}_vdd {tag}_vdd_{tokens[0]} 0")
+            out.append(" ".join([f"x{tag}_{tokens[0][1:]}"] + nodes + [tokens[-1]]))
+            kept_nodes.update(tokens[1:-1])
+    for tokens in lines:
+        if (tokens[0].lower().startswith("c") and set(tokens[1:3]) <= kept_nodes | {"VDD", "VSS"}
+                and not set(tokens[1:3]) & set(shared)):
+            out.append(" ".join([f"c{tag}_{tokens[0][1:]}", node(tokens[1]), node(tokens[2]), tokens[3]]))
+    return out
+
+
+def block_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    vcm = float(env["SIGNOFF_VCM"])
+    lines = ["narzcd block runs for the behavioural model",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             ".include kit_cells.spice",
+             "vfast fast 0 dc 0"]
+
+    # a: the whole chain with a supply source a block
+    lines += fixture("a", BLOCKS, split_supply=True)
+    lines += [f"va_sup a_vdd 0 dc {vdd} ac 0",
+              "ia_ref a_vdd a_ibias 10u",
+              f"va_p a_sp 0 dc {vcm} ac 1",
+              f"va_m a_sm 0 dc {vcm}",
+              "ra_p a_sp a_inp 1k",
+              "ra_m a_sm a_inm 1k",
+              "xa_load a_out 0 0 a_vdd a_vdd a_outb sky130_fd_sc_hd__inv_4"]
+
+    # s: one bias for the block fixtures below, which draw no current from its lines
+    lines += fixture("s", ["xbias"])
+    lines += [f"vs_sup s_vdd 0 {vdd}", "is_ref s_vdd s_ibias 10u"]
+    lines_bias = ["PB1", "PB2", "PB3"]
+
+    # b: second stage driven at OP, OM, free X
+    lines += fixture("b", ["xstage2", "xout", "xinv"], shared=lines_bias)
+    lines += [f"vb_sup b_vdd 0 {vdd}",
+              "vb_p b_op 0 dc 0", "vb_m b_om 0 dc 0",
+              "xb_load b_out 0 0 b_vdd b_vdd b_outb sky130_fd_sc_hd__inv_4"]
+
+    # e: second stage with X held
+    lines += fixture("e", ["xstage2", "xout", "xinv"], shared=lines_bias)
+    lines += [f"ve_sup e_vdd 0 {vdd}",
+              "ve_p e_op 0 dc 0", "ve_m e_om 0 dc 0", "ve_x e_x 0 dc 0 ac 0",
+              "xe_load e_out 0 0 e_vdd e_vdd e_outb sky130_fd_sc_hd__inv_4"]
+
+    # k: preamplifier, cell and second stage with X held, for the kick of X back into OP, OM
+    lines += fixture("k", ["xpre", "xncap", "xstage2", "xout"], shared=lines_bias)
+    lines += [f"vk_sup k_vdd 0 {vdd}",
+              f"vk_p k_sp 0 dc {vcm}", f"vk_m k_sm 0 dc {vcm}",
+              "rk_p k_sp k_inp 1k", "rk_m k_sm k_inm 1k", "vk_x k_x 0 dc 0 ac 0"]
+
+    # c: output stage and inverter driven at X
+    lines += fixture("c", ["xout", "xinv"], shared=lines_bias)
+    lines += [f"vc_sup c_vdd 0 {vdd}", "vc_x c_x 0 dc 0",
+              "xc_load c_out 0 0 c_vdd c_vdd c_outb sky130_fd_sc_hd__inv_4"]
+
+    # g: output stage with XB held
+    lines += fixture("g", ["xout", "xinv"], shared=lines_bias)
+    lines += [f"vg_sup g_vdd 0 {vdd}", "vg_x g_x 0 dc 0",
+              "vg_xb g_xb 0 dc 0 ac 0",
+              "xg_load g_out 0 0 g_vdd g_vdd g_outb sky130_fd_sc_hd__inv_4"]
+
+    # d: kit inverter alone, and with its output held
+    lines += fixture("d", ["xinv"])
+    lines += [f"vd_sup d_vdd 0 {vdd}", "vd_xb d_xb 0 dc 0",
+              "xd_load d_out 0 0 d_vdd d_vdd d_outb sky130_fd_sc_hd__inv_4"]
+    lines += fixture("h", ["xinv"])
+    lines += [f"vh_sup h_vdd 0 {vdd}", "vh_xb h_xb 0 dc 0", "vh_out h_out 0 dc 0 ac 0"]
+
+    lines += [f".csparam vddv={vdd}", f".csparam vcmv={vcm}", ".control", "set num_threads=1"]
+    for name, fast in RANGES.items():
+        lines += block_control(name, fast, vdd)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def label(value):
+    """A name part for a signed number, 0.05 as p0d05 and -0.2 as m0d2."""
+    return ("m" if value < 0 else "p") + f"{abs(value):g}".replace(".", "d")
+
+
+PREAMP_STEPS = [0.0, 0.01, -0.01, 0.05, -0.05, 0.2, -0.2]
+
+
+def block_control(r, fast, vdd):
+    """Control lines for one range; results are echoed as 'fit NAME_RANGE VALUE'."""
+    half = vdd / 2
+    out = [f"* {r} range", f"alter vfast dc = {fast * vdd}"]
+
+    # preamplifier transfer, INM at the common mode, and block currents at 50 mV
+    for step in PREAMP_STEPS:
+        out += [f"let input = vcmv + {step}",
+                "alter va_p dc = $&input",
+                "op",
+                "let output = v(a_op) - v(a_om)",
+                f"set pre_{label(step)} = \"$&output\"",
+                f"echo \"fit pre_{label(step)}_{r} $&output\""]
+        if step == 0:
+            out += [f"echo \"fit vref_{r} $&v(a_ibias)\"",
+                    "let level = (v(a_op) + v(a_om))/2",
+                    "set level = \"$&level\"",
+                    f"echo \"fit level_{r} $&level\""]
+        if step == 0.05:
+            for block in BLOCKS:
+                out += [f"let current = i(va_{block})",
+                        f"echo \"fit current_{block}_{r} $&current\""]
+            out += ["let current = -i(va_sup)",
+                    f"echo \"fit current_total_{r} $&current\""]
+
+    # trip of the chain, second-stage balance, output-stage and inverter thresholds, side by side
+    edges = {"a": ("vcmv - 0.03", "vcmv + 0.03"), "b": ("-0.1", "0.1"),
+             "c": ("0", "vddv"), "d": ("0", "vddv")}
+    for key, (low, high) in edges.items():
+        out += [f"let edge = {low}", f"set {key}_low = \"$&edge\"",
+                f"let edge = {high}", f"set {key}_high = \"$&edge\""]
+    out += [f"repeat {BISECTIONS}"]
+    for key in edges:
+        out += [f"  let mid = (${key}_low + ${key}_high)/2", f"  set {key}_mid = \"$&mid\""]
+    out += ["  let op_b = $level + $b_mid/2",
+            "  let om_b = $level - $b_mid/2",
+            "  alter va_p dc = $a_mid",
+            "  alter vb_p dc = $&op_b",
+            "  alter vb_m dc = $&om_b",
+            "  alter vc_x dc = $c_mid",
+            "  alter vd_xb dc = $d_mid",
+            "  op"]
+    # OUT rises with the input in a, b and c, and falls with XB in d
+    for key, rising in (("a", True), ("b", True), ("c", True), ("d", False)):
+        above, below = ("high", "low") if rising else ("low", "high")
+        out += [f"  if v({key}_out) gt {half}",
+                f"    set {key}_{above} = \"${key}_mid\"",
+                "  else",
+                f"    set {key}_{below} = \"${key}_mid\"",
+                "  end"]
+    out += ["end"]
+    for key, name, offset in (("a", "trip", " - vcmv"), ("b", "balance", ""),
+                              ("c", "threshold", ""), ("d", "inverter", "")):
+        out += [f"let value = (${key}_low + ${key}_high)/2{offset}",
+                f"set {name} = \"$&value\"",
+                f"echo \"fit {name}_{r} $&value\""]
+
+    # rails of X with the preamplifier's outputs at 50 mV either way
+    for side, step in (("high", 0.05), ("low", -0.05)):
+        out += [f"let drive = $balance + $pre_{label(step)} - $pre_p0",
+                "let op_b = $level + drive/2",
+                "let om_b = $level - drive/2",
+                "alter vb_p dc = $&op_b",
+                "alter vb_m dc = $&om_b",
+                "op",
+                f"set xrail_{side} = \"$&v(b_x)\"",
+                f"echo \"fit xrail_{side}_{r} $&v(b_x)\""]
+
+    # second-stage current into X held at the threshold
+    out += ["alter ve_x dc = $threshold"]
+    drives = [("zero", "0"), ("up", "0.001"), ("down", "-0.001")]
+    drives += [(f"pre_{label(s)}", f"$pre_{label(s)} - $pre_p0") for s in (0.01, -0.01, 0.05, -0.05)]
+    for name, drive in drives:
+        out += [f"let input = $balance + {drive}",
+                "let op_e = $level + input/2",
+                "let om_e = $level - input/2",
+                "alter ve_p dc = $&op_e",
+                "alter ve_m dc = $&om_e",
+                "op",
+                "let current = i(ve_x)",
+                f"echo \"fit stage2_{name}_{r} $&current\""]
+    # and near the rails, with the preamplifier's outputs at 10 mV either way
+    for side, step in (("low", -0.01), ("high", 0.01)):
+        out += [f"let input = $balance + $pre_{label(step)} - $pre_p0",
+                "let op_e = $level + input/2",
+                "let om_e = $level - input/2",
+                "alter ve_p dc = $&op_e",
+                "alter ve_m dc = $&om_e"]
+        for index, offset in enumerate(RAIL_OFFSETS):
+            level = f"{offset}" if side == "low" else f"$xrail_high - {offset}"
+            out += [f"let level_x = {level}",
+                    "alter ve_x dc = $&level_x",
+                    "op",
+                    "let current = i(ve_x)",
+                    f"echo \"fit stage2_rail_{side}_{index}_{r} $&current\""]
+    out += ["let op_e = $level + $balance/2",
+            "let om_e = $level - $balance/2",
+            "alter ve_p dc = $&op_e",
+            "alter ve_m dc = $&om_e"]
+    for shift in (0.02, -0.02):
+        out += [f"let level_x = $threshold + {shift}",
+                "alter ve_x dc = $&level_x",
+                "op",
+                "let current = i(ve_x)",
+                f"echo \"fit stage2_x{label(shift)}_{r} $&current\""]
+
+    # output-stage currents with XB held at the inverter's threshold
+    out += ["alter vg_xb dc = $inverter"]
+    for shift in OUTSTAGE_SHIFTS:
+        out += [f"let level_x = $threshold + {shift}",
+                "alter vg_x dc = $&level_x",
+                "op",
+                "let current = i(vg_xb)",
+                f"echo \"fit outstage_{label(shift)}_{r} $&current\""]
+    out += ["alter vg_x dc = 0"]
+    for name, level in (("low", "0.3"), ("high", f"{vdd - 0.3:.4f}"), ("mid", "$inverter")):
+        out += [f"alter vg_xb dc = {level}",
+                "op",
+                "let current = i(vg_xb)",
+                f"echo \"fit pullup_{name}_{r} $&current\""]
+
+    # capacitance at X, XB and the inverter's output, at 1 GHz, where the conductances are small
+    out += ["alter ve_x acmag = 1", "alter vg_xb acmag = 1", "alter vh_out acmag = 1", "alter vk_x acmag = 1",
+            f"alter vh_out dc = {half}", "alter vh_xb dc = 0",
+            "let input = vcmv + $trip", "alter vk_p dc = $&input"]
+    x_levels = ["0.15", "$threshold - 0.15", "$threshold + 0.15", "$xrail_high - 0.1"]
+    xb_levels = ["0.1", "0.3", "0.5", "$inverter - 0.1"]
+    for index, (x_level, xb_level) in enumerate(zip(x_levels, xb_levels)):
+        out += [f"let level_x = {x_level}",
+                f"let level_xb = {xb_level}",
+                f"echo \"fit cx_level_{index}_{r} $&level_x\"",
+                f"echo \"fit cxb_level_{index}_{r} $&level_xb\"",
+                "alter ve_x dc = $&level_x",
+                "alter vk_x dc = $&level_x",
+                "alter vg_xb dc = $&level_xb",
+                "ac lin 1 1g 1g",
+                "let kick = real((v(k_op) - v(k_om))/v(k_x))",
+                f"echo \"fit kick_{index}_{r} $&kick\"",
+                "let cx = -imag(i(ve_x))/(2*pi*1e9)",
+                "let cxb = -imag(i(vg_xb))/(2*pi*1e9)",
+                "let cout = -imag(i(vh_out))/(2*pi*1e9)",
+                f"echo \"fit cx_{index}_{r} $&cx\"",
+                f"echo \"fit cxb_{index}_{r} $&cxb\"",
+                f"echo \"fit cout_{index}_{r} $&cout\""]
+    out += ["alter ve_x acmag = 0", "alter vg_xb acmag = 0", "alter vh_out acmag = 0", "alter vk_x acmag = 0"]
+
+    # inverter drive, output held at half the supply
+    for name, level in (("low", "0"), ("high", f"{vdd}")):
+        out += [f"alter vh_xb dc = {level}",
+                "op",
+                "let current = i(vh_out)",
+                f"echo \"fit inverter_drive_{name}_{r} $&current\""]
+
+    # preamplifier gain and pole, and input capacitance, at the trip point
+    out += ["let input = vcmv + $trip",
+            "alter va_p dc = $&input",
+            "ac dec 20 1k 10g",
+            "let gain = mag((v(a_op) - v(a_om))/(v(a_inp) - v(a_inm)))",
+            "let input_c = imag((v(a_sp) - v(a_inp))/1k/v(a_inp))/(2*pi*real(frequency))",
+            f"wrdata gain_{r}.txt gain",
+            "let input_c_10meg = input_c[80]",
+            f"echo \"fit cin_{r} $&input_c_10meg\"",
+            "let input = vcmv + $trip",
+            "alter vk_p dc = $&input",
+            "alter vk_p acmag = 1"]
+    for name, level in (("reference", "$threshold"), ("high", "$xrail_high")):
+        out += [f"alter vk_x dc = {level}",
+                "ac dec 20 1k 10g",
+                "let gain = mag((v(k_op) - v(k_om))/(v(k_inp) - v(k_inm)))",
+                f"wrdata gain_{name}_{r}.txt gain"]
+    out += ["alter vk_p acmag = 0"]
+
+    # trip point at the two levels of a 100 mVpp supply ripple
+    for step in (-SUPPLY_STEP, SUPPLY_STEP):
+        out += [f"alter va_sup dc = {vdd + step:.4f}",
+                "let edge = vcmv - 0.03", "set a_low = \"$&edge\"",
+                "let edge = vcmv + 0.03", "set a_high = \"$&edge\"",
+                f"repeat {BISECTIONS}",
+                "  let mid = ($a_low + $a_high)/2",
+                "  set a_mid = \"$&mid\"",
+                "  alter va_p dc = $a_mid",
+                "  op",
+                f"  if v(a_out) gt {(vdd + step) / 2:.4f}",
+                "    set a_high = \"$a_mid\"",
+                "  else",
+                "    set a_low = \"$a_mid\"",
+                "  end",
+                "end",
+                "let value = ($a_low + $a_high)/2 - vcmv",
+                f"echo \"fit trip_supply_{label(step)}_{r} $&value\""]
+    out += [f"alter va_sup dc = {vdd}"]
+    return out
+
+
+STEP_UNIT = {"fast": 10e-9, "low": 50e-9}
+
+
+def pwl(points):
+    return "[ " + " ".join(f"{value:.6g}" for point in points for value in point) + " ]"
+
+
+def step_deck(env, values):
+    """Steps through each block alone, in the states that the delay bench's steps start from."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vcm = float(env["SIGNOFF_VCM"])
+    lines = ["narzcd block steps for the behavioural model",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             ".include kit_cells.spice",
+             "vfast fast 0 dc 0"]
+    lines += fixture("s", ["xbias"])
+    lines += [f"vs_sup s_vdd 0 {vdd}", "is_ref s_vdd s_ibias 10u"]
+    shared = ["PB1", "PB2", "PB3"]
+
+    # k: preamplifier with X held at the rail that each step starts from
+    lines += fixture("k", ["xpre", "xncap", "xstage2", "xout"], shared=shared)
+    lines += [f"vk_sup k_vdd 0 {vdd}", f"vk_p k_sp 0 pwl(0 {vcm} 1 {vcm})", f"vk_m k_sm 0 dc {vcm}",
+              "rk_p k_sp k_inp 1k", "rk_m k_sm k_inm 1k", "vk_x k_x 0 pwl(0 0 1 0)"]
+
+    # b: second stage driven by ramps between the preamplifier's levels, X free
+    lines += fixture("b", ["xstage2", "xout", "xinv"], shared=shared)
+    lines += [f"vb_sup b_vdd 0 {vdd}", "vb_p b_op 0 pwl(0 0 1 0)", "vb_m b_om 0 pwl(0 0 1 0)",
+              "xb_load b_out 0 0 b_vdd b_vdd b_outb sky130_fd_sc_hd__inv_4"]
+
+    # c: output stage and inverter driven by ramps of X
+    lines += fixture("c", ["xout", "xinv"], shared=shared)
+    lines += [f"vc_sup c_vdd 0 {vdd}", "vc_x c_x 0 pwl(0 0 1 0)",
+              "xc_load c_out 0 0 c_vdd c_vdd c_outb sky130_fd_sc_hd__inv_4"]
+
+    lines += [".control", "set num_threads=1"]
+    for r, fast in RANGES.items():
+        def v(name):
+            return values[f"{name}_{r}"]
+        unit = STEP_UNIT[r]
+        trip, level, balance = vcm + v("trip"), v("level"), v("balance")
+        low_x, high_x, threshold = v("xrail_low"), v("xrail_high"), v("threshold")
+        edge = 1e-9
+        preamp_input = [(0, trip - 0.05), (2 * unit, trip - 0.05), (2 * unit + edge, trip + 0.01),
+                        (5.5 * unit, trip + 0.01), (5.5 * unit + edge, trip + 0.05),
+                        (7 * unit, trip + 0.05), (7 * unit + edge, trip - 0.01), (10 * unit, trip - 0.01)]
+        hold_x = [(0, low_x), (5 * unit, low_x), (5 * unit + edge, high_x), (10 * unit, high_x)]
+        drives = [balance + v("pre_m0d05") - v("pre_p0"), balance + v("pre_p0d01") - v("pre_p0"),
+                  balance + v("pre_p0d05") - v("pre_p0"), balance + v("pre_m0d01") - v("pre_p0")]
+        ramp = 0.2 * unit
+        drive = [(0, drives[0]), (2 * unit, drives[0]), (2 * unit + ramp, drives[1]),
+                 (5.5 * unit, drives[1]), (5.5 * unit + ramp, drives[2]),
+                 (7 * unit, drives[2]), (7 * unit + ramp, drives[3]), (10 * unit, drives[3])]
+        ramp_x = 0.1 * unit
+        output_x = [(0, low_x), (2 * unit, low_x), (2 * unit + ramp_x, high_x),
+                    (7 * unit, high_x), (7 * unit + ramp_x, low_x), (10 * unit, low_x)]
+        lines += [f"* {r} range",
+                  f"alter vfast dc = {fast * vdd}",
+                  f"alter @vk_p[pwl] = {pwl(preamp_input)}",
+                  f"alter @vk_x[pwl] = {pwl(hold_x)}",
+                  f"alter @vb_p[pwl] = {pwl([(t, level + d / 2) for t, d in drive])}",
+                  f"alter @vb_m[pwl] = {pwl([(t, level - d / 2) for t, d in drive])}",
+                  f"alter @vc_x[pwl] = {pwl(output_x)}",
+                  f"tran {unit / 800:.4g} {10 * unit:.4g}",
+                  f"wrdata steps_{r}.txt v(k_inp)-v(k_inm) v(k_op)-v(k_om) v(b_op)-v(b_om) v(b_x) v(c_x) v(c_xb)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def block_names():
+    """Every value that the block deck must leave, per range."""
+    names = ["vref", "level", "trip", "balance", "threshold", "inverter", "xrail_high", "xrail_low",
+             "pullup_low", "pullup_high", "pullup_mid", "inverter_drive_low", "inverter_drive_high", "cin",
+             "current_total"]
+    names += [f"pre_{label(step)}" for step in PREAMP_STEPS]
+    names += [f"current_{block}" for block in BLOCKS]
+    names += ["stage2_zero", "stage2_up", "stage2_down"]
+    names += [f"stage2_pre_{label(s)}" for s in (0.01, -0.01, 0.05, -0.05)]
+    names += [f"stage2_x{label(s)}" for s in (0.02, -0.02)]
+    names += [f"stage2_rail_{side}_{k}" for side in ("low", "high") for k in range(len(RAIL_OFFSETS))]
+    names += [f"outstage_{label(s)}" for s in OUTSTAGE_SHIFTS]
+    names += [f"{kind}_{index}" for kind in ("cx", "cxb", "cout", "kick", "cx_level") for index in range(4)]
+    names += [f"trip_supply_{label(s)}" for s in (-SUPPLY_STEP, SUPPLY_STEP)]
+    return [f"{name}_{r}" for r in RANGES for name in names]
+
+
+def output_threshold(params, r):
+    """X at which the model's output-stage nmos sinks the pull-up current with XB at the inverter's threshold."""
+    target = params[f"ipu_{r}"] * math.tanh((params["vdd0"] - params["vinv"]) / params["pu_knee"])
+    knee = math.tanh(params["vinv"] / params["n_knee"])
+    low, high = -0.5, 2.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        sink = model_fit.ekv_current(middle, params["isn"], params["vtn"], params["nn"], params["ut"]) * knee
+        if sink > target:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def solve(function, target, low, high):
+    """Root of function(x) = target on [low, high] by bisection, function rising."""
+    if not (function(low) - target) * (function(high) - target) <= 0:
+        raise ValueError("no root in the interval")
+    rising = function(high) > function(low)
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if (function(middle) > target) == rising:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def fit(values, vdd, temp, folder):
+    """Model parameters of both ranges from the block runs."""
+    suffix = {"fast": "f", "low": "l"}
+    params = {"vdd0": vdd, "ut": model_fit.thermal_voltage(temp),
+              "pu_knee": 0.15, "n_knee": 0.1, "vinv_width": 0.05, "out_knee": 0.2, "iref": 10e-6}
+
+    def v(name, r):
+        return values[f"{name}_{r}"]
+
+    params["vinv"] = v("inverter", "fast")
+    params["ion_n"] = abs(v("inverter_drive_high", "fast"))
+    params["ion_p"] = abs(v("inverter_drive_low", "fast"))
+    params["cout"] = sum(v(f"cout_{k}", "fast") for k in range(4)) / 4
+    params["vref"] = v("vref", "fast")
+    params["vref_slope"] = 0.05
+
+    # output-stage nmos from both ranges' currents with XB held
+    gates, currents = [], []
+    for r in RANGES:
+        pull_up = v("pullup_mid", r)
+        for shift in OUTSTAGE_SHIFTS:
+            sink = pull_up - v(f"outstage_{label(shift)}", r)
+            if sink > 0:
+                gates.append(v("threshold", r) + shift)
+                currents.append(sink / math.tanh(params["vinv"] / params["n_knee"]))
+    params["isn"], params["vtn"], params["nn"] = model_fit.fit_ekv(gates, currents, params["ut"])
+
+    for r, s in suffix.items():
+        params[f"a1_{s}"] = (v("pre_p0d01", r) - v("pre_m0d01", r)) / 0.02
+        frequency, gain = read_curve(folder / f"gain_{r}.txt")
+        params[f"fz_{s}"], params[f"f0_{s}"], params[f"q_{s}"] = model_fit.fit_second_order(frequency, gain)
+        levels = [v(f"cx_level_{k}", r) for k in range(4)]
+        share = [-v(f"kick_{k}", r) / (1 + v(f"kick_{k}", r) / 2) for k in range(4)]
+        params[f"kick0_{s}"], params[f"kick1_{s}"], params[f"kick2_{s}"] = model_fit.cubic_charge(levels, share)
+        swing = 0.5 * (abs(v("pre_p0d2", r)) + abs(v("pre_m0d2", r)))
+        params[f"v1max_{s}"] = model_fit.tanh_limit(params[f"a1_{s}"], 0.2, swing)
+        params[f"cin_{s}"] = max(v("cin", r), 0.0)
+        params[f"idd_{s}"] = v("current_total", r) - params["iref"]
+
+        # second stage: currents into X held at the threshold and near both rails, and the free rails
+        gm2 = (v("stage2_up", r) - v("stage2_down", r)) / 0.002
+        drive = 0.5 * ((v("pre_p0d05", r) - v("pre_m0d05", r)))
+        current = 0.5 * (v("stage2_pre_p0d05", r) - v("stage2_pre_m0d05", r))
+        i2 = model_fit.tanh_limit(gm2, drive, current)
+        balance, threshold = v("balance", r), v("threshold", r)
+        points = [(balance, threshold, v("stage2_zero", r), 1),
+                  (balance + 0.001, threshold, v("stage2_up", r), 1),
+                  (balance - 0.001, threshold, v("stage2_down", r), 1),
+                  (balance, threshold + 0.02, v("stage2_xp0d02", r), 1),
+                  (balance, threshold - 0.02, v("stage2_xm0d02", r), 1)]
+        for step in (0.01, -0.01, 0.05, -0.05):
+            points.append((balance + v(f"pre_{label(step)}", r) - v("pre_p0", r), threshold,
+                           v(f"stage2_pre_{label(step)}", r), 1))
+        for index, offset in enumerate(RAIL_OFFSETS):
+            points.append((balance + v("pre_m0d01", r) - v("pre_p0", r), offset,
+                           v(f"stage2_rail_low_{index}", r), 1))
+            points.append((balance + v("pre_p0d01", r) - v("pre_p0", r), v("xrail_high", r) - offset,
+                           v(f"stage2_rail_high_{index}", r), 1))
+        points.append((balance + v("pre_p0d05", r) - v("pre_p0", r), v("xrail_high", r), 0.0, 3))
+        points.append((balance + v("pre_m0d05", r) - v("pre_p0", r), v("xrail_low", r), 0.0, 3))
+        drives, levels, currents, weights = (np.array(column) for column in zip(*points))
+        names = ["i2", "gm2", "vos2", "knee_up", "knee_down", "xtop", "clm_up", "clm_down"]
+
+        def residuals(x):
+            trial = dict(zip(names, x), xbal=threshold)
+            return weights * (model_fit.stage2_current(trial, drives, levels) - currents) / i2
+
+        start = [i2, gm2, balance, 0.2, 0.2, v("xrail_high", r) + 0.1, 0.3, 0.3]
+        lower = [0.5 * i2, 0.5 * gm2, balance - 0.02, 0.02, 0.02, v("xrail_high", r), 0.0, 0.0]
+        upper = [2 * i2, 2 * gm2, balance + 0.02, 1.0, 1.0, v("xrail_high", r) + 1.0, 1.5, 1.5]
+        best, _ = model_fit.least_squares(residuals, start, lower, upper)
+        for name, value in zip(names, best):
+            params[f"{name}_{s}"] = float(value)
+        params[f"xbal_{s}"] = threshold
+
+        pull_up = v("pullup_mid", r)
+        params[f"ipu_{s}"] = pull_up / math.tanh((vdd - params["vinv"]) / params["pu_knee"])
+        slope = (v("pullup_low", r) - v("pullup_high", r)) / (vdd - 0.6)
+        params[f"lambda_pu_{s}"] = slope / pull_up
+
+        # input offset that puts the model's trip where the blocks' trip is
+        stage2 = {name: params[f"{name}_{s}"] for name in names + ["xbal"]}
+        threshold_model = output_threshold(params, s)
+        balance_model = solve(lambda d: float(model_fit.stage2_current(stage2, d, threshold_model)), 0.0,
+                              balance - 0.1, balance + 0.1)
+        v1max, a1 = params[f"v1max_{s}"], params[f"a1_{s}"]
+        params[f"vos_{s}"] = v("trip", r) - v1max / a1 * math.atanh(balance_model / v1max)
+
+        # supply coupling from the trip points at the ripple's two levels
+        trips = (v(f"trip_supply_{label(-SUPPLY_STEP)}", r), v("trip", r), v(f"trip_supply_{label(SUPPLY_STEP)}", r))
+        params[f"ksup_{s}"], params[f"ksup2_{s}"] = model_fit.supply_terms(trips, SUPPLY_STEP)
+        params[f"fsup_{s}"] = params[f"f0_{s}"]
+        fit_steps(params, values, folder, r, s)
+    return params
+
+
+def smooth_step(v, centre, width=0.05):
+    return 0.5 * (1 + np.tanh((v - centre) / width))
+
+
+def fit_steps(params, values, folder, r, s):
+    """Loading factors and capacitances that give each block's own step times, from the block steps."""
+    data = np.loadtxt(folder / f"steps_{r}.txt")
+    if data.ndim != 2 or data.shape[1] != 12:
+        raise SystemExit(f"error: steps_{r}.txt is garbled")
+    time = data[:, 0]
+    preamp_input, preamp_output, drive, x_free, x_driven, xb_free = (data[:, k] for k in (1, 3, 5, 7, 9, 11))
+    unit = STEP_UNIT[r]
+    vcm = float(os.environ["SIGNOFF_VCM"])
+
+    def v(name):
+        return values[f"{name}_{r}"]
+
+    # preamplifier: loading with X held low (rising step) and high (falling step)
+    a1, v1max, vos = params[f"a1_{s}"], params[f"v1max_{s}"], params[f"vos_{s}"]
+    omega, q, lead = 2 * math.pi * params[f"f0_{s}"], params[f"q_{s}"], params[f"f0_{s}"] / params[f"fz_{s}"]
+    level = v("balance")
+
+    def preamp_delay(start, rising):
+        begin = start - 0.5 * unit
+        u0 = v1max * math.tanh(a1 * (np.interp(begin, time, preamp_input) - vos) / v1max)
+
+        def delay(factor):
+            def derivative(y, vin):
+                u = v1max * math.tanh(a1 * (vin - vos) / v1max)
+                return [omega * y[1] / factor, omega * (u - y[0] - y[1] / q)]
+
+            grid, states = model_fit.integrate(derivative, [u0, 0.0], begin, start + 3 * unit,
+                                               1 / (20 * omega), time, [preamp_input])
+            return model_fit.crossing(grid, states[:, 0] + lead * states[:, 1], level, start, rising) - start
+        target = model_fit.crossing(time, preamp_output, level, start, rising) - start
+        return model_fit.bisect_parameter(delay, target, 0.3, 6.0, 20) - 1
+
+    params[f"load_low_{s}"] = preamp_delay(2 * unit, True)
+    params[f"load_high_{s}"] = preamp_delay(7 * unit, False)
+
+    # second stage: capacitance at X below and above the threshold
+    names = ["i2", "gm2", "vos2", "knee_up", "knee_down", "xtop", "clm_up", "clm_down", "xbal"]
+    stage2 = {name: params[f"{name}_{s}"] for name in names}
+    threshold = v("threshold")
+
+    def stage2_delay(start, rising):
+        begin = start - 0.5 * unit
+        d0 = float(np.interp(begin, time, drive))
+        x0 = solve(lambda x: -float(model_fit.stage2_current(stage2, d0, x)), 0.0, 0.0, stage2["xtop"])
+
+        def delay(capacitance):
+            def derivative(y, d):
+                return [float(model_fit.stage2_current(stage2, d, y[0])) / capacitance]
+            # explicit steps stay stable under twice the node's time constant at its steepest
+            steepest = stage2["i2"] * (1 + stage2["clm_up"] + stage2["clm_down"]) \
+                / min(stage2["knee_up"], stage2["knee_down"])
+            step = min(unit / 400, 2 * capacitance / steepest)
+            grid, x = model_fit.integrate(derivative, [x0], begin, start + 3 * unit, step, time, [drive])
+            return model_fit.crossing(grid, x[:, 0], threshold, start, rising) - start
+        target = model_fit.crossing(time, x_free, threshold, start, rising) - start
+        return model_fit.bisect_parameter(delay, target, 10e-15, 1e-12, 20)
+
+    params[f"cx_low_{s}"] = stage2_delay(2 * unit, True)
+    params[f"cx_high_{s}"] = stage2_delay(7 * unit, False)
+
+    # output stage: capacitance at XB above the inverter's threshold (XB falls) and below it
+    vinv, vdd = params["vinv"], params["vdd0"]
+
+    def output_delay(start, rising):
+        begin = start - 0.1 * unit
+        y0 = float(np.interp(begin, time, xb_free))
+
+        def delay(capacitance):
+            def derivative(y, vx):
+                sink = float(model_fit.ekv_current(vx, params["isn"], params["vtn"], params["nn"], params["ut"])) \
+                    * math.tanh(y[0] / params["n_knee"])
+                pull_up = params[f"ipu_{s}"] * (1 + params[f"lambda_pu_{s}"] * (vinv - y[0])) \
+                    * math.tanh((vdd - y[0]) / params["pu_knee"])
+                return [(pull_up - sink) / capacitance]
+            steepest = params[f"ipu_{s}"] / params["pu_knee"] + float(model_fit.ekv_current(
+                max(x_driven), params["isn"], params["vtn"], params["nn"], params["ut"])) / params["n_knee"]
+            step = min(unit / 400, 2 * capacitance / steepest)
+            grid, xb = model_fit.integrate(derivative, [y0], begin, start + 3 * unit, step, time, [x_driven])
+            return model_fit.crossing(grid, xb[:, 0], vinv, start, rising) - start
+        target = model_fit.crossing(time, xb_free, vinv, start, rising) - start
+        return model_fit.bisect_parameter(delay, target, 2e-15, 1e-12, 20)
+
+    params[f"cxb_high_{s}"] = output_delay(2 * unit, False)
+    params[f"cxb_low_{s}"] = output_delay(7 * unit, True)
+
+
+def read_curve(path):
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}: garbled line: {line}")
+        rows.append((float(fields[0]), float(fields[1])))
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no curve")
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def control_text(name):
+    """A bench's control file with its includes written out, as signoff writes them."""
+    lines = []
+    for line in (ROOT / "benches" / name).read_text().splitlines():
+        match = re.match(r"^\.include (\S+)$", line.strip())
+        lines += control_text(match.group(1)).splitlines() if match else [line]
+    return "\n".join(lines) + "\n"
+
+
+def delay_deck(env, dut, first=(), waves=None):
+    """The delay bench around either the transistors or the model."""
+    vdd, vcm, fast = env["SIGNOFF_VDD"], env["SIGNOFF_VCM"], env["SIGNOFF_FAST"]
+    control = control_text("delay.ctl")
+    if waves:
+        control = control.replace("tran $&tstep $&tstop",
+                                  f"tran $&tstep $&tstop\nwrdata {waves} v(inp)-v(inm) v(out)")
+    return "\n".join([
+        "narzcd delay at 10 mV overdrive after 50 mV the other way",
+        *dut,
+        f".include {env['SIGNOFF_HEADER']}",
+        ".include kit_cells.spice",
+        f".param fast={fast}",
+        f".param vcm={vcm}",
+        (ROOT / "benches/narzcd_tb.spice").read_text(),
+        f"vdd vdd 0 {vdd}",
+        "iref vdd ibias 10u",
+        "vinp sp 0 pwl(0 {vcm} 1 {vcm})",
+        f".csparam vddv={vdd}",
+        f".csparam vcmv={vcm}",
+        f".csparam fastv={fast}",
+        ".control",
+        *first,
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end"]) + "\n"
+
+
+def transistor_dut(env):
+    return [f".include {env['SIGNOFF_NETLIST']}", f".include {ROOT / 'spice/narzcd.spice'}"]
+
+
+def model_dut(params):
+    card = " ".join(f"{name}={value:.6g}" for name, value in sorted(params.items()))
+    return [".subckt narzcd VDD VSS INP INM FAST IBIAS OUT",
+            "nmodel VDD VSS INP INM FAST IBIAS OUT narzcd_model",
+            ".ends narzcd",
+            f".model narzcd_model narzcd_va {card}"]
+
+
+DELAY = re.compile(r"^delay_(rise|fall)_ns = (\S+)\s*$", re.M)
+
+
+def delays(text, name):
+    found = {m.group(1): float(m.group(2)) for m in DELAY.finditer(text)}
+    if set(found) != {"rise", "fall"}:
+        raise SystemExit(f"error: the {name} delay run printed no rising and falling delay")
+    return found
+
+
+def run_ngspice(deck, folder, name):
+    """Runs a deck in folder; ngspice's notes go to their own file, so that no line of the log is split."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(notes, "w") as err:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err).returncode
+    text = log.read_text()
+    both = text + notes.read_text()
+    if status != 0 or re.search(r"^error|Error:|Fatal", both, re.M):
+        tail = "\n".join(both.splitlines()[-15:])
+        raise SystemExit(f"error: ngspice failed on {name}.sp (exit {status}):\n{tail}")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--waves", action="store_true", help="write the delay runs' waveforms")
+    args = parser.parse_args()
+    env = environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    osdi = ROOT / "build/model/narzcd.osdi"
+    if not osdi.exists():
+        raise SystemExit(f"error: {osdi.relative_to(ROOT)} is not built (make model)")
+    (folder / "kit_cells.spice").write_text(kit_cells(env["PDK_ROOT"]))
+
+    text = run_ngspice(block_deck(env), folder, "blocks")
+    values = model_fit.read_results(text, block_names())
+    run_ngspice(step_deck(env, values), folder, "steps")
+    params = fit(values, float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), folder)
+    (folder / "model.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
+
+    runs = {}
+    for name, dut, first in (("transistors", transistor_dut(env), []),
+                             ("model", model_dut(params), [f"pre_osdi {osdi}"])):
+        waves = f"{name}_waves.txt" if args.waves else None
+        runs[name] = delays(run_ngspice(delay_deck(env, dut, first, waves), folder, f"delay_{name}"), name)
+
+    suffix = "f" if float(env["SIGNOFF_FAST"]) > 0.5 else "l"
+    print(f"cell_current_ua = {values['current_xncap_' + ('fast' if suffix == 'f' else 'low')] * 1e6:.4g}")
+    print(f"preamp_gain = {params['a1_' + suffix]:.4g}")
+    print(f"preamp_natural_mhz = {params['f0_' + suffix] * 1e-6:.4g}")
+    print(f"stage2_current_ua = {params['i2_' + suffix] * 1e6:.4g}")
+    print(f"output_threshold_v = {params['xbal_' + suffix]:.4g}")
+    for name, run in runs.items():
+        for direction, value in run.items():
+            print(f"{name}_{direction}_ns = {value:.4g}")
+    print(f"delay_error_pct = {model_fit.delay_error_pct(runs['model'], runs['transistors']):.4g}")
+
+
+if __name__ == "__main__":
+    main()
