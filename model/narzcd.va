@@ -22,6 +22,8 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     parameter real vref_slope = 0.05 from (0:inf);
     parameter real idd_f = 220e-6 from [0:inf);
     parameter real idd_l = 40e-6 from [0:inf);
+    parameter real icell_f = 10e-6 from [0:inf);
+    parameter real icell_l = 2.7e-6 from [0:inf);
 
     // input capacitance and offset
     parameter real cin_f = 50e-15 from [0:inf);
@@ -157,7 +159,7 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
         load_high = load_high_l + (load_high_f - load_high_l)*fast;
         ipu = ipu_l + (ipu_f - ipu_l)*fast;
         lambda_pu = lambda_pu_l + (lambda_pu_f - lambda_pu_l)*fast;
-        idd = idd_l + (idd_f - idd_l)*fast;
+        idd = idd_l + (idd_f - idd_l)*fast + icell_l + (icell_f - icell_l)*fast;
 
         // reference diode; every current follows the reference
         ratio = limexp((V(IBIAS, VSS) - vref)/vref_slope);

@@ -340,6 +340,16 @@ def block_control(r, fast, vdd):
                 f"wrdata gain_{name}_{r}.txt gain"]
     out += ["alter vk_p acmag = 0"]
 
+    # supply coupling against frequency: X's answer to the supply over its answer to the input
+    out += ["alter va_p acmag = 0", "alter va_sup acmag = 1",
+            "ac dec 20 1k 10g",
+            "let from_supply = mag(v(a_x))",
+            f"wrdata supply_{r}.txt from_supply",
+            "alter va_sup acmag = 0", "alter va_p acmag = 1",
+            "ac dec 20 1k 10g",
+            "let from_input = mag(v(a_x)/(v(a_inp) - v(a_inm)))",
+            f"wrdata input_{r}.txt from_input"]
+
     # trip point at the two levels of a 100 mVpp supply ripple
     for step in (-SUPPLY_STEP, SUPPLY_STEP):
         out += [f"alter va_sup dc = {vdd + step:.4f}",
@@ -514,7 +524,8 @@ def fit(values, vdd, temp, folder):
         swing = 0.5 * (abs(v("pre_p0d2", r)) + abs(v("pre_m0d2", r)))
         params[f"v1max_{s}"] = model_fit.tanh_limit(params[f"a1_{s}"], 0.2, swing)
         params[f"cin_{s}"] = max(v("cin", r), 0.0)
-        params[f"idd_{s}"] = v("current_total", r) - params["iref"]
+        params[f"icell_{s}"] = v("current_xncap", r)
+        params[f"idd_{s}"] = v("current_total", r) - params["iref"] - params[f"icell_{s}"]
 
         # second stage: currents into X held at the threshold and near both rails, and the free rails
         gm2 = (v("stage2_up", r) - v("stage2_down", r)) / 0.002
@@ -751,6 +762,17 @@ def run_ngspice(deck, folder, name):
     return text
 
 
+def fitted_model(env, folder):
+    """Block runs at the run's corner and the model parameters fitted to them, also left in model.json."""
+    (folder / "kit_cells.spice").write_text(kit_cells(env["PDK_ROOT"]))
+    text = run_ngspice(block_deck(env), folder, "blocks")
+    values = model_fit.read_results(text, block_names())
+    run_ngspice(step_deck(env, values), folder, "steps")
+    params = fit(values, float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), folder)
+    (folder / "model.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
+    return values, params
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--waves", action="store_true", help="write the delay runs' waveforms")
@@ -760,13 +782,7 @@ def main():
     osdi = ROOT / "build/model/narzcd.osdi"
     if not osdi.exists():
         raise SystemExit(f"error: {osdi.relative_to(ROOT)} is not built (make model)")
-    (folder / "kit_cells.spice").write_text(kit_cells(env["PDK_ROOT"]))
-
-    text = run_ngspice(block_deck(env), folder, "blocks")
-    values = model_fit.read_results(text, block_names())
-    run_ngspice(step_deck(env, values), folder, "steps")
-    params = fit(values, float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), folder)
-    (folder / "model.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
+    values, params = fitted_model(env, folder)
 
     runs = {}
     for name, dut, first in (("transistors", transistor_dut(env), []),
@@ -775,7 +791,8 @@ def main():
         runs[name] = delays(run_ngspice(delay_deck(env, dut, first, waves), folder, f"delay_{name}"), name)
 
     suffix = "f" if float(env["SIGNOFF_FAST"]) > 0.5 else "l"
-    print(f"cell_current_ua = {values['current_xncap_' + ('fast' if suffix == 'f' else 'low')] * 1e6:.4g}")
+    print(f"cell_current_ua = {params['icell_' + suffix] * 1e6:.4g}")
+    print(f"supply_current_ua = {(params['idd_' + suffix] + params['icell_' + suffix] + params['iref']) * 1e6:.4g}")
     print(f"preamp_gain = {params['a1_' + suffix]:.4g}")
     print(f"preamp_natural_mhz = {params['f0_' + suffix] * 1e-6:.4g}")
     print(f"stage2_current_ua = {params['i2_' + suffix] * 1e6:.4g}")

@@ -136,7 +136,13 @@ def fit_second_order(frequency, gain):
         k = np.unravel_index(np.argmin(error), error.shape)
         if best is None or error[k] < best[0]:
             best = (error[k], zero, float(naturals[k[0], 0, 0]), float(qualities[0, k[1], 0]))
-    return best[1], best[2], best[3]
+
+    # refined from the best point of the grid
+    def residuals(x):
+        return np.log(second_order_response(f, gain[0], math.exp(x[0]), math.exp(x[1]), x[2])) - g
+    start = [math.log(best[1]), math.log(best[2]), best[3]]
+    x, _ = least_squares(residuals, start, [start[0] - 1, start[1] - 1, 0.2], [start[0] + 1, start[1] + 1, 3.0])
+    return math.exp(x[0]), math.exp(x[1]), float(x[2])
 
 
 def cubic_charge(levels, ratios):
@@ -212,7 +218,7 @@ def integrate(derivative, state, start, stop, step, time, inputs):
     derivative(y, *u) takes the state list and the inputs, each sampled from (time, input)
     at the step's ends and middle.
     """
-    steps = int(np.ceil((stop - start) / step))
+    steps = int(np.ceil((stop - start) / step - 1e-6))
     half = start + 0.5 * step * np.arange(2 * steps + 1)
     sampled = [np.interp(half, time, values).tolist() for values in inputs]
     y = list(state)
