@@ -60,16 +60,16 @@ The plan was reviewed before any circuit was designed, by reviewers who had read
      - ``model.delay_error_pct`` has only an upper limit, so a signed error lets a model 40% too fast pass, and comparing only the worst delay of each hides an error in the other direction.
      - high
      - The error is the largest absolute relative error over the rising and falling steps, each against the transistors' delay in the same direction.
-     - model_delay row, once the model bench exists
+     - model_delay row (the command bench ``model``)
      - Not built yet. The definition is part of the model's description.
-     - Still open with the model.
+     - Closed. ``tools/model_bench.py`` prints ``delay_error_pct`` as defined, with a test that a too-fast model, a too-slow one and swapped directions all fail. ``signoff sim`` of the model bench at the four locked corners, both ranges and both common modes (extracted blocks): 0.2 to 11.8%, worst at ff_cold, fast range, CM 0.3 V, falling, with the model slower.
    * - S3
      - A linear VDD-to-offset coupling with one pole gives zero mean trip shift under a symmetric square ripple at any frequency, so the model's ripple sweep shows nothing while the transistors shift.
      - medium
      - The model gets a smooth even-order supply term beside the coupling, both fitted to transistor ripple runs at each corner, and the sweep records the model's shift beside the transistors' at 10 and 50 MHz.
-     - model bench and the ripple-frequency sweep, once built
+     - model bench and the ripple-frequency sweep of ``make sweeps``
      - Not built yet. The transistors shift by at most 0.074 mV at 10 MHz and 0.077 mV at 50 MHz, so the term is small, but it must still be fitted and compared.
-     - Still open with the model. The transistors shift by at most 0.022 mV at 10 and 50 MHz, extracted.
+     - The model carries the even-order term ``ksup2`` beside a coupling with a low- and a high-frequency part either side of a pole. They are fitted at each corner to transistor runs of the chain of blocks: trip points at the ripple's two supply levels (vdd +/- 50 mV) and the answer of X to the supply against frequency. The static even-order term is far smaller than what the transistors show under a fast ripple, and the sweep records both (``doc/data/sweep_ripple.csv``).
    * - R6
      - At ss_hot, and at ff, 125 C, 1.62 V, low-power range, CM 0 V, 50 mV past the trip, a load with the fast range's output level leaves the input pair in triode, and a w = 1, l = 0.5 um load switch adds about 0.1 V in the fast range.
      - high
@@ -104,7 +104,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had read
      - A circuit fault in a drawn block patches its Magic script and its schematic alike, with ``make layout`` as its build.
      - the faults check of ``signoff run``
      - Not built then.
-     - The swapped inputs patch both files and are caught by the function row. The leg-count fault is not built yet.
+     - The swapped inputs patch both files and are caught by the function row. The leg-count fault (``tests/faults/bias_leg_count.patch``: the PB2 legs at 60 and 16 units instead of 15 and 4, in ``spice/narzcd_bias.spice`` and ``layout/narzcd_bias.tcl``) matches in LVS and is caught by ``line_currents`` of ``signoff/bias.toml`` (312.98% at ff_cold, low-power range). It moves the model's fitted cell current at tt, CM 0 V from 10.21 to 39.2 uA (fast range) and from 2.76 to 10.84 uA (low-power range), and the model's supply current from 231 to 274 uA and from 50.7 to 62.7 uA (``signoff sim`` of the model bench on a copy with the patch applied).
    * - T1
      - A trip point that moves systematically with corner or range (the first circuit's +3 to +8.7 mV) passes the offset sigma row, which judges the spread only.
      - medium

@@ -31,12 +31,15 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     parameter real vos_f = 0;
     parameter real vos_l = 0;
 
-    // supply coupling to the input: pole, linear and even-order terms
+    // supply coupling to the input: low- and high-frequency terms either side of a pole, and
+    // an even-order term, so that a symmetric ripple can move the mean trip point
     parameter real vdd0 = 1.8 from (0:inf);
     parameter real fsup_f = 100e6 from (0:inf);
     parameter real fsup_l = 100e6 from (0:inf);
     parameter real ksup_f = 0;
     parameter real ksup_l = 0;
+    parameter real ksup_hf_f = 0;
+    parameter real ksup_hf_l = 0;
     parameter real ksup2_f = 0;
     parameter real ksup2_l = 0;
 
@@ -116,7 +119,7 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     parameter real gleak = 1e-9 from (0:inf);
 
     real vdd, select, fast, ratio;
-    real cin, vos, fsup, ksup, ksup2, a1, fz, f0, q, kick0, kick1, kick2, v1max;
+    real cin, vos, fsup, ksup, ksup_hf, ksup2, a1, fz, f0, q, kick0, kick1, kick2, v1max;
     real vos2, gm2, i2, xbal, xtop, knee_up, knee_down, clm_up, clm_down, cx_low, cx_high, cxb_low, cxb_high, ipu, lambda_pu, idd;
     real load_low, load_high, loading;
     real deviation, vid, drive, out1, steer, vx, vxb, pull_up, pull_down, sink, switched;
@@ -133,6 +136,7 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
         vos = vos_l + (vos_f - vos_l)*fast;
         fsup = fsup_l + (fsup_f - fsup_l)*fast;
         ksup = ksup_l + (ksup_f - ksup_l)*fast;
+        ksup_hf = ksup_hf_l + (ksup_hf_f - ksup_hf_l)*fast;
         ksup2 = ksup2_l + (ksup2_f - ksup2_l)*fast;
         a1 = a1_l + (a1_f - a1_l)*fast;
         fz = fz_l + (fz_f - fz_l)*fast;
@@ -176,7 +180,8 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
 
         // preamplifier, tanh-limited into a zero and a complex pole pair; the second state is
         // the rate of the first over the natural frequency
-        vid = V(INP, INM) - vos - ksup*V(supply, VSS) - ksup2*V(supply, VSS)*V(supply, VSS);
+        vid = V(INP, INM) - vos - ksup*V(supply, VSS) - ksup_hf*(deviation - V(supply, VSS))
+            - ksup2*V(supply, VSS)*V(supply, VSS);
         drive = v1max*tanh(a1*vid/v1max);
         vx = V(x, VSS);
         loading = 1 + load_low + (load_high - load_low)*0.5*(1 + tanh((vx - 0.5*(xbal + xtop))/0.05));

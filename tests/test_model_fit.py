@@ -138,3 +138,26 @@ def test_bisect_parameter():
     assert model_fit.bisect_parameter(lambda c: 2 * c, 3.0, 0.0, 10.0) == pytest.approx(1.5, abs=1e-6)
     with pytest.raises(ValueError):
         model_fit.bisect_parameter(lambda c: 2 * c, 30.0, 0.0, 10.0)
+
+
+def test_supply_shape_of_a_rising_coupling():
+    frequency = np.geomspace(1e3, 1e10, 141)
+    jf = 1j * frequency / 2e6
+    coupling = (-1e-4 + -2e-3 * jf) / (1 + jf)
+    pole, share = model_fit.supply_shape(frequency, coupling, 3e7)
+    assert pole == pytest.approx(2e6, rel=0.05)
+    assert share == pytest.approx(20, rel=0.02)
+
+
+def test_supply_shape_of_a_falling_coupling():
+    frequency = np.geomspace(1e3, 1e10, 141)
+    jf = 1j * frequency / 1e5
+    coupling = (3e-3 + 1e-4 * jf) / (1 + jf)
+    pole, share = model_fit.supply_shape(frequency, coupling, 3e7)
+    assert pole == pytest.approx(1e5, rel=0.05)
+    assert share == pytest.approx(1 / 30, rel=0.05)
+
+
+def test_supply_shape_needs_its_plateau():
+    with pytest.raises(ValueError):
+        model_fit.supply_shape([1e3, 1e6], [1e-4, 2e-4], 3e7)

@@ -20,6 +20,7 @@ RANGES = {"fast": 1, "low": 0}
 OUTSTAGE_SHIFTS = [-0.15, -0.075, 0.0, 0.1, 0.3]
 RAIL_OFFSETS = [0.02, 0.05, 0.1, 0.2, 0.3]
 SUPPLY_STEP = 0.05
+SUPPLY_PLATEAU = 30e6
 BISECTIONS = 18
 
 
@@ -343,12 +344,15 @@ def block_control(r, fast, vdd):
     # supply coupling against frequency: X's answer to the supply over its answer to the input
     out += ["alter va_p acmag = 0", "alter va_sup acmag = 1",
             "ac dec 20 1k 10g",
-            "let from_supply = mag(v(a_x))",
-            f"wrdata supply_{r}.txt from_supply",
+            "let real_part = real(v(a_x))",
+            "let imaginary_part = imag(v(a_x))",
+            f"wrdata supply_{r}.txt real_part imaginary_part",
             "alter va_sup acmag = 0", "alter va_p acmag = 1",
             "ac dec 20 1k 10g",
-            "let from_input = mag(v(a_x)/(v(a_inp) - v(a_inm)))",
-            f"wrdata input_{r}.txt from_input"]
+            "let answer = v(a_x)/(v(a_inp) - v(a_inm))",
+            "let real_part = real(answer)",
+            "let imaginary_part = imag(answer)",
+            f"wrdata input_{r}.txt real_part imaginary_part"]
 
     # trip point at the two levels of a 100 mVpp supply ripple
     for step in (-SUPPLY_STEP, SUPPLY_STEP):
@@ -579,7 +583,12 @@ def fit(values, vdd, temp, folder):
         # supply coupling from the trip points at the ripple's two levels
         trips = (v(f"trip_supply_{label(-SUPPLY_STEP)}", r), v("trip", r), v(f"trip_supply_{label(SUPPLY_STEP)}", r))
         params[f"ksup_{s}"], params[f"ksup2_{s}"] = model_fit.supply_terms(trips, SUPPLY_STEP)
-        params[f"fsup_{s}"] = params[f"f0_{s}"]
+        # and its shape against frequency: X's answer to the supply over its answer to the input
+        frequency, supply = read_complex(folder / f"supply_{r}.txt")
+        _, answer = read_complex(folder / f"input_{r}.txt")
+        coupling = supply / answer
+        params[f"fsup_{s}"], share = model_fit.supply_shape(frequency, coupling, SUPPLY_PLATEAU)
+        params[f"ksup_hf_{s}"] = params[f"ksup_{s}"] * share
         fit_steps(params, values, folder, r, s)
     return params
 
@@ -673,6 +682,20 @@ def fit_steps(params, values, folder, r, s):
 
     params[f"cxb_high_{s}"] = output_delay(2 * unit, False)
     params[f"cxb_low_{s}"] = output_delay(7 * unit, True)
+
+
+def read_complex(path):
+    """Frequency and complex values of a curve written by wrdata as real and imaginary parts."""
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            raise ValueError(f"{path}: garbled line: {line}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no curve")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
 
 
 def read_curve(path):

@@ -256,3 +256,30 @@ def bisect_parameter(delay_of, target, low, high, iterations=30):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def supply_shape(frequency, coupling, plateau):
+    """Pole and high-frequency share of a supply coupling curve (k_dc + k_hf jf/fp)/(1 + jf/fp).
+
+    The share is the real part at the plateau frequency over the real part at the first
+    point. The magnitude passes the geometric mean of the two at fp sqrt(k_dc/k_hf).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    coupling = np.asarray(coupling, dtype=complex)
+    if frequency.size < 2 or frequency[-1] < plateau:
+        raise ValueError("the supply curve does not reach its plateau frequency")
+    low = coupling[0]
+    high = coupling[np.searchsorted(frequency, plateau)]
+    if low.real == 0:
+        raise ValueError("no supply coupling at low frequency")
+    share = high.real / low.real
+    middle = math.sqrt(abs(low) * abs(high))
+    magnitude = np.abs(coupling[: np.searchsorted(frequency, plateau) + 1])
+    rising = abs(high) > abs(low)
+    passed = np.nonzero(magnitude >= middle if rising else magnitude <= middle)[0]
+    if passed.size == 0 or passed[0] == 0:
+        return float(frequency[0]), float(share)
+    k = passed[0]
+    fraction = (middle - magnitude[k - 1]) / (magnitude[k] - magnitude[k - 1])
+    crossing = math.exp(math.log(frequency[k - 1]) + fraction * math.log(frequency[k] / frequency[k - 1]))
+    return crossing * math.sqrt(abs(high) / abs(low)), float(share)

@@ -131,3 +131,36 @@ With `ngbehavior=hsa`, which the sign-off runs set, every point of a DC sweep co
 
 ### A start-up error that voided the function runs
 The function bench printed a line starting with `error:` when OUT was not low at the start. Sign-off takes such a line as a failed run, so the swapped-inputs fault, whose OUT starts high, gave no value instead of a count of errors, and the fault was not caught. The line now reads `start: OUT is not low`, and it still counts as one error.
+
+## Model, range change, noise and curves
+
+### One pole at the preamplifier's corner
+The first model had one pole at the preamplifier's -3 dB frequency (207 MHz, tt, fast range), a tanh second stage with a linear output conductance and one capacitance at X from an AC run. At tt, fast range, CM 0 V it gave 2.47 ns rising and 2.71 ns falling against the transistors' 2.53 and 3.29 ns, 17% off. The preamplifier's gain curve is not one pole: with the cell it rises by 7 to 9% between 10 and 80 MHz and then falls at 40 dB a decade. It fits a zero and a complex pole pair (fz 104 MHz, f0 125 MHz, q 0.64) to within 1% up to twice the corner, and the preamplifier's step with X held overshoots by a tenth of the step, as that fit does.
+
+### The falling step of the preamplifier is slower than the rising one
+With the zero and pole pair the model's preamplifier matched the transistors' rising step, but in the falling step OP - OM crossed zero 0.35 ns later than in the rising step, and 0.3 ns later than with X held at the threshold. X sits at its upper rail before a falling step, where the second-stage pair device on OM is in triode and its whole gate capacitance loads OM. The kick of X into OP - OM measured at 1 GHz is only 1 to 3% and does not explain it. The model's preamplifier capacitance now carries one factor below and one above the middle of X's upper range, each fitted to the preamplifier's own step with X held at that rail.
+
+### Second-stage currents near the rails
+The current into X held near its rails did not fit a tanh pair with a linear output conductance, nor with channel-length factors, to better than about 10% of the tail current (at tt, fast range, 44 uA measured against 37 uA fitted 20 mV above ground), because the pair's split itself moves with X. The capacitance at X is therefore fitted to the second stage's own steps, one value below the threshold and one above, and carries what the static fit leaves.
+
+### Model attempts
+| Attempt | Model | Worst delay error |
+|---|---|---|
+| 1 | one pole, tanh second stage with linear output conductance, capacitances from AC | 17% (tt, fast range, falling) |
+| 2 | zero and complex pole pair, kick of X | 20% (tt, fast range, falling; the faster preamplifier made the falling step faster still) |
+| 3 | second stage fitted near its rails, loading and capacitances fitted to each block's own steps | 11.8% (ff_cold, fast range, CM 0.3 V, falling, model slower), `signoff sim` of the model bench at the four corners |
+
+### Transient stalled on a range-dependent capacitance
+A model with `cx*ddt(V(x))`, where cx depends on the range node, made OpenVAF add one implicit equation for each such term. At rest the time step of the delay deck fell to below a femtosecond and the run never ended. Every capacitance now sits inside `ddt` as a charge. Before that was found, the internal nodes were scaled by 1 MOhm instead of 1 kOhm, which also removed 5 fs steps at rest, and the inverter's pull-up was moved from a VDD-to-OUT branch onto the OUT-to-VSS branch, which let the first nanosecond run but not the step.
+
+### Split lines in the block log
+ngspice wrote its gmin-stepping notes to the same file as the results, and at CM 0.3 V a note landed inside a result line, so the fit stopped on a missing value. Its notes now go to a file of their own.
+
+### Range-change bench
+`vector(n)` holds 0 to n - 1, not zeros, so the first FAST waveform started part-way on and the bench's rest check stopped the run; the waveforms are built from `0*vector(n)`. ngspice has no `${name}` in control lines, so the printed names are spelled out. A copy of a run's deck read 0.038 us of glitch where sign-off read 0.033 us, because the copy ran without `ngbehavior=hsa`; copies now get a `.spiceinit` with that line.
+
+### Noise bench
+`noise` leaves the integrated plot current, so the spectra are read with `setplot previous`. An `if` on a missing vector reads false, so every check errs in its `else` branch. A noise analysis at one frequency makes no spectral plot, so the per-device analysis uses 1 and 2 MHz. Under the kit's compatibility mode resistor vectors are named `onoise_r.<path>`, and the control language cannot list vectors, so a short Python script after the run (`benches/noise_share.py`) finds the loads.
+
+### Curves
+The zout bench's impedance is no longer the current plot at the end of the deck, so the bench keeps that plot's name and switches back to it before writing. `wrdata` into a missing folder only prints a message and carries on, so the curve lines come after the figures in both benches.

@@ -1,15 +1,38 @@
 # Behavioural model
 
-The Verilog-A model of narzcd is not built yet. This page fixes what it must do, so that its bench cannot pass for the wrong reason.
+`model/narzcd.va` is a Verilog-A model of narzcd with the same ports (VDD, VSS, INP, INM, FAST, IBIAS, OUT). It is compiled with OpenVAF (`make model`, into `build/model/narzcd.osdi`) and loaded into ngspice with `pre_osdi`. It uses smooth functions and `ddt` only. Every parameter ending in `_f` belongs to the fast range and every one ending in `_l` to the low-power range, and the pair is blended by an internal range node that follows FAST through the bias lines' time constant `tau_range`. The parameters are not constants of the source: the command bench `model` of `signoff/narzcd.toml` (`tools/model_bench.py`) fits them at the corner of each run from block runs of the extracted preamplifier, cell and bias and the schematic second stage and output stage.
 
-## Structure
+## Equations
 
-`model/narzcd.va` is compiled with OpenVAF and uses smooth functions and `ddt` only. It holds an input offset, a preamplifier with a tanh-limited transconductance into one pole, a second stage with a tanh-limited current into a capacitance, a smooth output switch, and the supply current of each range. The gain, pole, offset and current come from block runs that the model bench makes at the run's corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+| Part | Equation | Fitted from |
+|---|---|---|
+| Reference | I(IBIAS) = iref exp((V(IBIAS) - vref)/vref_slope); every current of the model scales with I(IBIAS)/iref | vref: IBIAS voltage of the bias block at 10 uA |
+| Supply current | I(VDD) = idd + icell | block currents with 50 mV of overdrive, less the 10 uA reference; icell is the cell's own supply current |
+| Input | C = cin on INP and INM | input admittance of the preamplifier at 10 MHz |
+| Offset | vid = V(INP, INM) - vos - vsup | vos puts the model's static trip point on the trip point of the blocks put together |
+| Supply | vsup = ksup s + ksup_hf (dV - s) + ksup2 s^2, with s = dV low-passed at fsup and dV = V(VDD) - vdd0 | ksup, ksup2: trip points at vdd and vdd +/- 50 mV (the two levels of the 100 mVpp ripple); ksup_hf and fsup: X's answer to the supply over its answer to the input, 1 kHz to 10 GHz |
+| Preamplifier | u = v1max tanh(a1 vid/v1max) into a zero fz and a pole pair f0, q; output pre + (f0/fz) rate | a1: DC gain; v1max: output at 200 mV; fz, f0, q: gain curve at the trip point |
+| Loading of the preamplifier | its capacitance times 1 + load_low below and 1 + load_high above the middle of X's upper range, and a charge kick0 X + kick1 X^2/2 + kick2 X^3/3 coupled from X | load_low, load_high: crossing times of the preamplifier's own steps with X held at its low and high rail; kick: OP - OM over X at 1 GHz with X driven |
+| Second stage | I(X) = i2/2 (1 + s) tanh((xtop - X)/knee_up)(1 + clm_up (xbal - X)) - i2/2 (1 - s) tanh(X/knee_down)(1 + clm_down (X - xbal)), s = tanh(gm2 (out1 - vos2)/i2) | least squares over the current into X held at the threshold and near both rails, and the free rails |
+| Capacitance at X | cx_low below xbal, cx_high above | crossing times of the second stage's own steps (OP, OM ramped, X free, output stage as load) |
+| Output stage | I(XB) = isn ln^2(1 + exp((X - vtn)/(2 nn ut))) tanh(XB/n_knee) - ipu (1 + lambda_pu (vinv - XB)) tanh((VDD - XB)/pu_knee) | EKV fit of the nmos current with XB held; pull-up current at three XB levels |
+| Capacitance at XB | cxb_low below vinv, cxb_high above | crossing times of the output stage's own ramps |
+| Kit inverter | OUT pulled by ion_n or ion_p, switched smoothly at vinv | inverter threshold and drive with OUT held at VDD/2 |
 
-## Supply ripple
+`tau_range` is not fitted. Its default (200 ns) is of the order of the transistors' settling after a change of range (0.48 to 0.69 us to within 2 mV on every bias line, bench `range_change`), so the model does not stand in for that bench.
 
-A linear coupling from VDD to the input offset gives no mean trip shift under a symmetric square ripple, whatever its gain and pole, because the offset moves up and down by the same amount. The model therefore carries, beside the coupling with its pole, a smooth even-order term in the supply deviation (for example a coefficient times the square of the filtered deviation). Both are fitted to transistor ripple runs at each corner, and the ripple-frequency sweep records the model's mean shift beside the transistors' at 10 and 50 MHz.
+## Block runs
+
+The bench writes two decks into its run folder. `blocks.sp` holds fixtures side by side, each built from the instance lines of `spice/narzcd.spice` so that the wire loads come with them. The chain (bias, preamplifier, cell, second stage, output stage, kit inverter, with a zero-volt source in each block's supply) gives the preamplifier's transfer and gain curve, the trip point and the supply currents. The other fixtures share one bias block and hold the second stage with OP and OM driven, the second stage with X held, the preamplifier with X held, the output stage with X driven, the output stage with XB held and the kit inverter alone. Thresholds are found by bisection on operating points, four at a time. `steps.sp` steps each block alone from the state that the delay bench's steps start from, and the capacitances and loading factors are found by matching the block's own crossing time with a Runge-Kutta integration of the model's equation for that node alone.
 
 ## Delay agreement
 
-The model bench runs the model and the transistors on the delay bench's stimulus, in both directions. For each direction the error is (model delay - transistor delay) / transistor delay, and `delay_error_pct` is 100 times the largest absolute value of the two. A model that is too fast therefore fails exactly as one that is too slow, and an error in the direction that is not the worst is still seen.
+The bench then runs the delay bench's stimulus (`benches/delay.ctl`, with its own trip search) on the transistors and on the model, and prints `delay_error_pct`. For each direction the error is (model delay - transistor delay) / transistor delay, and the figure is 100 times the larger absolute value of the two. A model that is too fast fails exactly as one that is too slow, and an error in the direction that is not the worst is still seen. The locked row `model_delay` holds it to 15% at every corner, both ranges and both common modes.
+
+## Supply ripple
+
+A linear coupling from VDD to the input offset gives no mean trip shift under a symmetric square ripple, whatever its gain and pole, because the offset moves up and down by the same amount. The model therefore carries the even-order term ksup2 beside the coupling. The transistors' coupling rises with frequency (at tt, fast range, the input-referred coupling is about 1.3e-4 V/V at DC and 1.6e-3 V/V at 10 MHz), which the high-frequency term and its pole follow. The even-order term comes from static trip points, so it holds what the supply level does to the trip point and nothing of the rectification of a fast ripple. `make sweeps` records the model's mean shift against ripple frequency beside the transistors' at 10 and 50 MHz.
+
+## Not modelled
+
+Noise, mismatch, start-up from a supply ramp, the cell's large-signal behaviour beyond what the preamplifier's steps show, and the bias lines' glitch at a change of range are not in the model.
