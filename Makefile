@@ -74,3 +74,17 @@ curves: layout
 
 plots:
 	$(PYTHON) tools/plots.py doc/data/*.csv --out doc/img
+
+.PHONY: sweeps
+
+SWEEPS := build/sweeps
+SWEEP_RUNS := --corner tt,ss_hot --at fast=0,1 --at vcm=0.0
+
+# the fitted model swept over overdrive, input slope and ripple frequency at tt and ss_hot,
+# with the extracted transistors' ripple shift at 10 and 50 MHz beside it
+sweeps: layout model
+	$(SIGNOFF) sim signoff/narzcd.toml sweeps $(SWEEP_RUNS) --out $(SWEEPS)/model
+	$(SIGNOFF) sim signoff/narzcd.toml ripple $(SWEEP_RUNS) --at fripple=10e6,50e6 --out $(SWEEPS)/ripple
+	$(PYTHON) tools/model_sweeps.py collect $(SWEEPS)/model $(SWEEPS)/ripple --config signoff/narzcd.toml \
+		--corners tt,ss_hot --fast 0,1 --vcm 0.0 --fripple 10e6,50e6 --out doc/data
+	$(PYTHON) tools/plots.py doc/data/sweep_*.csv --out doc/img

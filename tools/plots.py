@@ -11,6 +11,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 WIDTH_IN = 6.4
@@ -18,6 +19,12 @@ HEIGHT_IN = 4.0
 DPI = 100
 LARGEST_PNG_BYTES = 60_000
 RANGES = {1.0: "fast range", 0.0: "low-power range"}
+
+# text columns of the sweep tables; a row that names a failure leaves its figures blank,
+# and the transistors' ripple shift is blank at the frequencies where they did not run
+TEXT_COLUMNS = ("corner", "failure")
+BLANK_COLUMNS = ("transistor_shift_mv",)
+KEY_COLUMNS = ("fast", "vcm_v", "sample", "frequency_hz", "overdrive_mv", "slope_mv_per_ns")
 
 
 @dataclass
@@ -48,18 +55,33 @@ def read_table(path):
         raise ValueError(f"{path}:1: unreadable header: {lines[0]}")
     if not lines[1].startswith("#") or not lines[1][1:].strip():
         raise ValueError(f"{path}:2: no comment line naming the run")
-    rows = []
+    texts = [index for index, name in enumerate(header) if name in TEXT_COLUMNS]
+    failure = header.index("failure") if "failure" in header else None
+    rows, words = [], []
     for number, line in enumerate(lines[2:], start=3):
         fields = line.split(",")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            row = []
-        if len(row) != len(header) or not all(math.isfinite(value) for value in row):
+        row, blank = [], []
+        if len(fields) == len(header):
+            failed = failure is not None and fields[failure].strip() != ""
+            blank = [index for index, field in enumerate(fields)
+                     if not field.strip() and index not in texts and header[index] not in KEY_COLUMNS
+                     and (failed or header[index] in BLANK_COLUMNS)]
+            try:
+                row = [math.nan if index in blank else 0.0 if index in texts else float(field)
+                       for index, field in enumerate(fields)]
+            except ValueError:
+                row = []
+        numbers = [value for index, value in enumerate(row) if index not in texts and index not in blank]
+        if (len(row) != len(header) or not all(math.isfinite(value) for value in numbers)
+                or any(not fields[index].strip() for index in texts if index != failure)):
             raise ValueError(f"{path}:{number}: unreadable row: {line}")
         rows.append(row)
+        words.append([fields[index].strip() for index in texts])
     values = np.array(rows)
-    return Table(path, lines[1][1:].strip(), {name: values[:, index] for index, name in enumerate(header)})
+    columns = {name: values[:, index] for index, name in enumerate(header)}
+    for position, index in enumerate(texts):
+        columns[header[index]] = np.array([row[position] for row in words], dtype=object)
+    return Table(path, lines[1][1:].strip(), columns)
 
 
 FIGURES = {}
@@ -159,6 +181,100 @@ def output_impedance(table):
     else:
         axis.set_yscale("symlog", linthresh=1.0)
     fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return fig
+
+
+def sweep_lines(table, x_name, y_name, failed):
+    """Points of each corner and range, in the table's order, with the failed points apart."""
+    corners, fast, x, y = (table.column(name) for name in ("corner", "fast", x_name, y_name))
+    lines = {}
+    for corner in dict.fromkeys(corners):
+        for value in sorted({float(f) for f in fast}, reverse=True):
+            mask = (corners == corner) & (fast == value)
+            if np.any(mask):
+                good = mask & np.isfinite(y)
+                lines[(corner, value)] = (x[good], y[good], x[mask & failed & ~np.isfinite(y)])
+    return lines
+
+
+def sweep_plot(table, x_name, y_name, title, xlabel, ylabel):
+    fig, axes = new_figure(title, table.comment)
+    axis = axes[0][0]
+    failures = []
+    lines = sweep_lines(table, x_name, y_name, table.column("failure") != "")
+    for index, ((corner, fast), (x, y, failed)) in enumerate(lines.items()):
+        axis.plot(x, y, marker="o", markersize=3, linewidth=1, color=f"C{index}",
+                  label=f"{corner}, {range_label(fast)}")
+        failures += [(value, f"C{index}") for value in failed]
+    axis.set_xscale("log")
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.tick_params(labelsize=7)
+    return fig, axis, failures
+
+
+def mark_failures(axis, failures):
+    """Failed points stand as crosses on the lower edge, since they have no value."""
+    for index, (value, color) in enumerate(failures):
+        axis.plot([value], [0.02], marker="x", color=color, linestyle="none",
+                  transform=axis.get_xaxis_transform(), label="failed" if index == 0 else None)
+
+
+def positive_scale(axis, values, threshold):
+    if np.all(values[np.isfinite(values)] > 0):
+        axis.set_yscale("log")
+    else:
+        axis.set_yscale("symlog", linthresh=threshold)
+
+
+@figure("sweep_delay_overdrive")
+def sweep_delay_overdrive(table):
+    fig, axis, failures = sweep_plot(table, "overdrive_mv", "delay_ns",
+                                     "Verilog-A model delay against overdrive, worse direction",
+                                     "overdrive (mV)", "delay (ns)")
+    positive_scale(axis, table.column("delay_ns"), 0.1)
+    plain = matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}")
+    axis.yaxis.set_minor_locator(matplotlib.ticker.LogLocator(subs=(2, 3, 5)))
+    axis.yaxis.set_major_formatter(plain)
+    axis.yaxis.set_minor_formatter(plain)
+    axis.tick_params(which="both", labelsize=7)
+    mark_failures(axis, failures)
+    axis.legend(fontsize=7)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return fig
+
+
+@figure("sweep_trip_slope")
+def sweep_trip_slope(table):
+    fig, axis, failures = sweep_plot(table, "slope_mv_per_ns", "lag_mean_mv",
+                                     "Verilog-A model trip error against input slope, mean of both directions",
+                                     "input slope (mV/ns)", "trip error past the trip point (mV)")
+    positive_scale(axis, table.column("lag_mean_mv"), 0.01)
+    mark_failures(axis, failures)
+    axis.legend(fontsize=7)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return fig
+
+
+@figure("sweep_ripple")
+def sweep_ripple(table):
+    frequency = table.column("frequency_hz") / 1e6
+    table.columns["frequency_mhz"] = frequency
+    fig, axis, failures = sweep_plot(table, "frequency_mhz", "model_shift_mv",
+                                     "Mean trip shift under 100 mVpp supply ripple, model and transistors",
+                                     "ripple frequency (MHz)", "trip shift (mV)")
+    failed = np.array(["transistors:" in text for text in table.column("failure")], dtype=bool)
+    lines = sweep_lines(table, "frequency_mhz", "transistor_shift_mv", failed)
+    for index, (x, y, missed) in enumerate(lines.values()):
+        axis.plot(x, y, marker="s", markersize=5, linestyle="none", color=f"C{index}", fillstyle="none",
+                  label="extracted transistors" if index == 0 else None)
+        failures += [(value, f"C{index}") for value in missed]
+    both = np.concatenate([table.column("model_shift_mv"), table.column("transistor_shift_mv")])
+    positive_scale(axis, both, 1e-4)
+    mark_failures(axis, failures)
+    axis.legend(fontsize=6, ncol=3)
+    fig.tight_layout(rect=(0, 0.09, 1, 1))
     return fig
 
 
