@@ -48,12 +48,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had read
      - The budget's root sum is held at 3.2 mV or less.
      - offset_sigma row
      - Met with 2.5 to 3.3 mV. The worst, 3.3 mV at low power and CM 0.3 V, is above the 3.0 mV budget because the preamplifier gain is 2.1 rather than 2.5, so the second stage's share is larger.
-     - Offset sigma 2.32 to 2.37 mV over the four combinations, extracted; the preamplifier gain is now 4.6 to 6.2 in both ranges.
+     - Offset sigma 1.91 to 1.95 mV over the four combinations, extracted; the preamplifier gain is now 4.6 to 6.2 in both ranges.
    * - S1
      - At ff, 125 C, 1.62 V with high resistors (a crossing that no locked corner covers), CM 0 V, fast range, the input pair's threshold is about 0.1 V lower than at ss_hot, so the pair nears triode at the trip and is in triode 50 mV before a step.
      - high
-     - The load was sized at this crossing, and the crossings get a configuration of their own (``signoff/crossings.toml``) with headroom, delay, function and zout rows at ff_hot, ss_hot_low and ff_cold_high.
-     - crossing rows in ``signoff/crossings.toml``
+     - The load was sized at this crossing, and the crossings get rows of their own (first ``signoff/crossings.toml``, now ``signoff/schematic.toml``) with headroom, delay, function and zout rows at ff_hot, ss_hot_low and ff_cold_high.
+     - crossing rows in ``signoff/schematic.toml``
      - Confirmed: 50 mV below the trip the conducting input device keeps 1 mV of margin at ff_hot. The fast range still decides in 5.7 ns with no function error there. The low-power range does not switch at ff_hot (second stage), which stays open.
      - At ff_hot the input pair is no longer the least-margin device; the cell device past the trip is (see R6 and the pending list). Low-power delay, function and trip point are met there (schematic).
    * - S2

@@ -8,10 +8,11 @@
 module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     inout VDD, VSS, INP, INM, FAST, IBIAS, OUT;
     electrical VDD, VSS, INP, INM, FAST, IBIAS, OUT;
-    electrical pre, rate, x, xb, range, supply;
+    electrical pre, rate, slope, kick, shift, x, xb, range, supply;
 
-    // internal nodes carry volts through this resistance
+    // internal nodes carry volts through this resistance, and rates in volts per tslope
     parameter real rnorm = 1e6 from (0:inf);
+    parameter real tslope = 1e-9 from (0:inf);
 
     // range select and bias settling
     parameter real tau_range = 200e-9 from (0:inf);
@@ -57,12 +58,10 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     parameter real load_low_l = 0;
     parameter real load_high_f = 0;
     parameter real load_high_l = 0;
-    parameter real kick0_f = 0;
-    parameter real kick0_l = 0;
-    parameter real kick1_f = 0;
-    parameter real kick1_l = 0;
-    parameter real kick2_f = 0;
-    parameter real kick2_l = 0;
+    parameter real kick_f = 0;
+    parameter real kick_l = 0;
+    parameter real charge_share_f = 0;
+    parameter real charge_share_l = 0;
     parameter real v1max_f = 0.6 from (0:inf);
     parameter real v1max_l = 0.6 from (0:inf);
 
@@ -119,7 +118,7 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     parameter real gleak = 1e-9 from (0:inf);
 
     real vdd, select, fast, ratio;
-    real cin, vos, fsup, ksup, ksup_hf, ksup2, a1, fz, f0, q, kick0, kick1, kick2, v1max;
+    real cin, vos, fsup, ksup, ksup_hf, ksup2, a1, fz, f0, q, kick_gain, charge_share, v1max;
     real vos2, gm2, i2, xbal, xtop, knee_up, knee_down, clm_up, clm_down, cx_low, cx_high, cxb_low, cxb_high, ipu, lambda_pu, idd;
     real load_low, load_high, loading;
     real deviation, vid, drive, out1, steer, vx, vxb, pull_up, pull_down, sink, switched;
@@ -142,9 +141,8 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
         fz = fz_l + (fz_f - fz_l)*fast;
         f0 = f0_l + (f0_f - f0_l)*fast;
         q = q_l + (q_f - q_l)*fast;
-        kick0 = kick0_l + (kick0_f - kick0_l)*fast;
-        kick1 = kick1_l + (kick1_f - kick1_l)*fast;
-        kick2 = kick2_l + (kick2_f - kick2_l)*fast;
+        kick_gain = kick_l + (kick_f - kick_l)*fast;
+        charge_share = charge_share_l + (charge_share_f - charge_share_l)*fast;
         v1max = v1max_l + (v1max_f - v1max_l)*fast;
         vos2 = vos2_l + (vos2_f - vos2_l)*fast;
         gm2 = gm2_l + (gm2_f - gm2_l)*fast;
@@ -185,8 +183,15 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
         drive = v1max*tanh(a1*vid/v1max);
         vx = V(x, VSS);
         loading = 1 + load_low + (load_high - load_low)*0.5*(1 + tanh((vx - 0.5*(xbal + xtop))/0.05));
-        I(pre, VSS) <+ ddt((V(pre, VSS)*loading + kick0*vx + kick1*vx*vx/2 + kick2*vx*vx*vx/3)
-                           /(`M_TWO_PI*f0*rnorm)) - V(rate, VSS)/rnorm;
+        // the loading multiplies the rate of the output, and a fitted share of its change comes
+        // back as charge; X kicks the output only over its upper range, where the pair device on
+        // OM is in triode; the rates sit on their own nodes (in volts per tslope), since a factor
+        // outside ddt stalls the time step
+        I(slope, VSS) <+ V(slope, VSS)/rnorm - ddt(tslope*V(pre, VSS))/rnorm;
+        I(kick, VSS) <+ V(kick, VSS)/rnorm - ddt(tslope*kick_gain*0.05*ln(1 + limexp((vx - 0.5*(xbal + xtop))/0.05)))/rnorm;
+        I(shift, VSS) <+ V(shift, VSS)/rnorm - ddt(tslope*loading)/rnorm;
+        I(pre, VSS) <+ (loading*V(slope, VSS) + V(kick, VSS) + charge_share*V(pre, VSS)*V(shift, VSS))
+                       /(tslope*`M_TWO_PI*f0*rnorm) - V(rate, VSS)/rnorm;
         I(rate, VSS) <+ ddt(V(rate, VSS)/(`M_TWO_PI*f0*rnorm)) - (drive - V(pre, VSS) - V(rate, VSS)/q)/rnorm;
         out1 = V(pre, VSS) + f0/fz*V(rate, VSS);
 

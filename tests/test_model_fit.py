@@ -161,3 +161,25 @@ def test_supply_shape_of_a_falling_coupling():
 def test_supply_shape_needs_its_plateau():
     with pytest.raises(ValueError):
         model_fit.supply_shape([1e3, 1e6], [1e-4, 2e-4], 3e7)
+
+
+# curves written by the block decks
+
+def test_complex_curve_read(tmp_path):
+    import model_bench
+    path = tmp_path / "supply_fast.txt"
+    path.write_text(" 1.0e+03 2.0e-04 1.0e+03 -1.0e-05\n 1.0e+04 3.0e-04 1.0e+04 -2.0e-05\n")
+    frequency, values = model_bench.read_complex(path)
+    assert frequency.tolist() == [1e3, 1e4]
+    assert values[1] == pytest.approx(3e-4 - 2e-5j)
+
+
+def test_garbled_or_empty_curve_fails(tmp_path):
+    import model_bench
+    path = tmp_path / "supply_fast.txt"
+    path.write_text(" 1.0e+03 2.0e-04\n")
+    with pytest.raises(ValueError):
+        model_bench.read_complex(path)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        model_bench.read_curve(path)

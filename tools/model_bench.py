@@ -21,7 +21,7 @@ OUTSTAGE_SHIFTS = [-0.15, -0.075, 0.0, 0.1, 0.3]
 RAIL_OFFSETS = [0.02, 0.05, 0.1, 0.2, 0.3]
 SUPPLY_STEP = 0.05
 SUPPLY_PLATEAU = 30e6
-BISECTIONS = 18
+BISECTIONS = 26
 
 
 def environment():
@@ -129,12 +129,6 @@ def block_deck(env):
     lines += [f"ve_sup e_vdd 0 {vdd}",
               "ve_p e_op 0 dc 0", "ve_m e_om 0 dc 0", "ve_x e_x 0 dc 0 ac 0",
               "xe_load e_out 0 0 e_vdd e_vdd e_outb sky130_fd_sc_hd__inv_4"]
-
-    # k: preamplifier, cell and second stage with X held, for the kick of X back into OP, OM
-    lines += fixture("k", ["xpre", "xncap", "xstage2", "xout"], shared=lines_bias)
-    lines += [f"vk_sup k_vdd 0 {vdd}",
-              f"vk_p k_sp 0 dc {vcm}", f"vk_m k_sm 0 dc {vcm}",
-              "rk_p k_sp k_inp 1k", "rk_m k_sm k_inm 1k", "vk_x k_x 0 dc 0 ac 0"]
 
     # c: output stage and inverter driven at X
     lines += fixture("c", ["xout", "xinv"], shared=lines_bias)
@@ -291,9 +285,8 @@ def block_control(r, fast, vdd):
                 f"echo \"fit pullup_{name}_{r} $&current\""]
 
     # capacitance at X, XB and the inverter's output, at 1 GHz, where the conductances are small
-    out += ["alter ve_x acmag = 1", "alter vg_xb acmag = 1", "alter vh_out acmag = 1", "alter vk_x acmag = 1",
-            f"alter vh_out dc = {half}", "alter vh_xb dc = 0",
-            "let input = vcmv + $trip", "alter vk_p dc = $&input"]
+    out += ["alter ve_x acmag = 1", "alter vg_xb acmag = 1", "alter vh_out acmag = 1",
+            f"alter vh_out dc = {half}", "alter vh_xb dc = 0"]
     x_levels = ["0.15", "$threshold - 0.15", "$threshold + 0.15", "$xrail_high - 0.1"]
     xb_levels = ["0.1", "0.3", "0.5", "$inverter - 0.1"]
     for index, (x_level, xb_level) in enumerate(zip(x_levels, xb_levels)):
@@ -302,18 +295,15 @@ def block_control(r, fast, vdd):
                 f"echo \"fit cx_level_{index}_{r} $&level_x\"",
                 f"echo \"fit cxb_level_{index}_{r} $&level_xb\"",
                 "alter ve_x dc = $&level_x",
-                "alter vk_x dc = $&level_x",
                 "alter vg_xb dc = $&level_xb",
                 "ac lin 1 1g 1g",
-                "let kick = real((v(k_op) - v(k_om))/v(k_x))",
-                f"echo \"fit kick_{index}_{r} $&kick\"",
                 "let cx = -imag(i(ve_x))/(2*pi*1e9)",
                 "let cxb = -imag(i(vg_xb))/(2*pi*1e9)",
                 "let cout = -imag(i(vh_out))/(2*pi*1e9)",
                 f"echo \"fit cx_{index}_{r} $&cx\"",
                 f"echo \"fit cxb_{index}_{r} $&cxb\"",
                 f"echo \"fit cout_{index}_{r} $&cout\""]
-    out += ["alter ve_x acmag = 0", "alter vg_xb acmag = 0", "alter vh_out acmag = 0", "alter vk_x acmag = 0"]
+    out += ["alter ve_x acmag = 0", "alter vg_xb acmag = 0", "alter vh_out acmag = 0"]
 
     # inverter drive, output held at half the supply
     for name, level in (("low", "0"), ("high", f"{vdd}")):
@@ -331,15 +321,7 @@ def block_control(r, fast, vdd):
             f"wrdata gain_{r}.txt gain",
             "let input_c_10meg = input_c[80]",
             f"echo \"fit cin_{r} $&input_c_10meg\"",
-            "let input = vcmv + $trip",
-            "alter vk_p dc = $&input",
-            "alter vk_p acmag = 1"]
-    for name, level in (("reference", "$threshold"), ("high", "$xrail_high")):
-        out += [f"alter vk_x dc = {level}",
-                "ac dec 20 1k 10g",
-                "let gain = mag((v(k_op) - v(k_om))/(v(k_inp) - v(k_inm)))",
-                f"wrdata gain_{name}_{r}.txt gain"]
-    out += ["alter vk_p acmag = 0"]
+            ]
 
     # supply coupling against frequency: X's answer to the supply over its answer to the input
     out += ["alter va_p acmag = 0", "alter va_sup acmag = 1",
@@ -377,6 +359,9 @@ def block_control(r, fast, vdd):
 
 
 STEP_UNIT = {"fast": 10e-9, "low": 50e-9}
+KICK_START = 11
+SHARE_START = 15
+STEP_STOP = 17
 
 
 def pwl(points):
@@ -421,17 +406,22 @@ def step_deck(env, values):
         edge = 1e-9
         preamp_input = [(0, trip - 0.05), (2 * unit, trip - 0.05), (2 * unit + edge, trip + 0.01),
                         (5.5 * unit, trip + 0.01), (5.5 * unit + edge, trip + 0.05),
-                        (7 * unit, trip + 0.05), (7 * unit + edge, trip - 0.01), (10 * unit, trip - 0.01)]
-        hold_x = [(0, low_x), (5 * unit, low_x), (5 * unit + edge, high_x), (10 * unit, high_x)]
+                        (7 * unit, trip + 0.05), (7 * unit + edge, trip - 0.01),
+                        (10 * unit, trip - 0.01), (10 * unit + edge, trip),
+                        (13 * unit, trip), (13 * unit + edge, trip + 0.05), (STEP_STOP * unit, trip + 0.05)]
+        hold_x = [(0, low_x), (5 * unit, low_x), (5 * unit + edge, high_x), (KICK_START * unit, high_x),
+                  (KICK_START * unit + 0.1 * unit, threshold), (13 * unit, threshold),
+                  (13 * unit + 0.1 * unit, high_x), (SHARE_START * unit, high_x),
+                  (SHARE_START * unit + 0.1 * unit, threshold), (STEP_STOP * unit, threshold)]
         drives = [balance + v("pre_m0d05") - v("pre_p0"), balance + v("pre_p0d01") - v("pre_p0"),
                   balance + v("pre_p0d05") - v("pre_p0"), balance + v("pre_m0d01") - v("pre_p0")]
         ramp = 0.2 * unit
         drive = [(0, drives[0]), (2 * unit, drives[0]), (2 * unit + ramp, drives[1]),
                  (5.5 * unit, drives[1]), (5.5 * unit + ramp, drives[2]),
-                 (7 * unit, drives[2]), (7 * unit + ramp, drives[3]), (10 * unit, drives[3])]
+                 (7 * unit, drives[2]), (7 * unit + ramp, drives[3]), (STEP_STOP * unit, drives[3])]
         ramp_x = 0.1 * unit
         output_x = [(0, low_x), (2 * unit, low_x), (2 * unit + ramp_x, high_x),
-                    (7 * unit, high_x), (7 * unit + ramp_x, low_x), (10 * unit, low_x)]
+                    (7 * unit, high_x), (7 * unit + ramp_x, low_x), (STEP_STOP * unit, low_x)]
         lines += [f"* {r} range",
                   f"alter vfast dc = {fast * vdd}",
                   f"alter @vk_p[pwl] = {pwl(preamp_input)}",
@@ -439,8 +429,8 @@ def step_deck(env, values):
                   f"alter @vb_p[pwl] = {pwl([(t, level + d / 2) for t, d in drive])}",
                   f"alter @vb_m[pwl] = {pwl([(t, level - d / 2) for t, d in drive])}",
                   f"alter @vc_x[pwl] = {pwl(output_x)}",
-                  f"tran {unit / 800:.4g} {10 * unit:.4g}",
-                  f"wrdata steps_{r}.txt v(k_inp)-v(k_inm) v(k_op)-v(k_om) v(b_op)-v(b_om) v(b_x) v(c_x) v(c_xb)"]
+                  f"tran {unit / 800:.4g} {STEP_STOP * unit:.4g}",
+                  f"wrdata steps_{r}.txt v(k_inp)-v(k_inm) v(k_op)-v(k_om) v(b_op)-v(b_om) v(b_x) v(c_x) v(c_xb) v(k_x)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -457,7 +447,7 @@ def block_names():
     names += [f"stage2_x{label(s)}" for s in (0.02, -0.02)]
     names += [f"stage2_rail_{side}_{k}" for side in ("low", "high") for k in range(len(RAIL_OFFSETS))]
     names += [f"outstage_{label(s)}" for s in OUTSTAGE_SHIFTS]
-    names += [f"{kind}_{index}" for kind in ("cx", "cxb", "cout", "kick", "cx_level") for index in range(4)]
+    names += [f"{kind}_{index}" for kind in ("cx", "cxb", "cout", "cx_level") for index in range(4)]
     names += [f"trip_supply_{label(s)}" for s in (-SUPPLY_STEP, SUPPLY_STEP)]
     return [f"{name}_{r}" for r in RANGES for name in names]
 
@@ -522,9 +512,6 @@ def fit(values, vdd, temp, folder):
         params[f"a1_{s}"] = (v("pre_p0d01", r) - v("pre_m0d01", r)) / 0.02
         frequency, gain = read_curve(folder / f"gain_{r}.txt")
         params[f"fz_{s}"], params[f"f0_{s}"], params[f"q_{s}"] = model_fit.fit_second_order(frequency, gain)
-        levels = [v(f"cx_level_{k}", r) for k in range(4)]
-        share = [-v(f"kick_{k}", r) / (1 + v(f"kick_{k}", r) / 2) for k in range(4)]
-        params[f"kick0_{s}"], params[f"kick1_{s}"], params[f"kick2_{s}"] = model_fit.cubic_charge(levels, share)
         swing = 0.5 * (abs(v("pre_p0d2", r)) + abs(v("pre_m0d2", r)))
         params[f"v1max_{s}"] = model_fit.tanh_limit(params[f"a1_{s}"], 0.2, swing)
         params[f"cin_{s}"] = max(v("cin", r), 0.0)
@@ -600,10 +587,11 @@ def smooth_step(v, centre, width=0.05):
 def fit_steps(params, values, folder, r, s):
     """Loading factors and capacitances that give each block's own step times, from the block steps."""
     data = np.loadtxt(folder / f"steps_{r}.txt")
-    if data.ndim != 2 or data.shape[1] != 12:
+    if data.ndim != 2 or data.shape[1] != 14:
         raise SystemExit(f"error: steps_{r}.txt is garbled")
     time = data[:, 0]
     preamp_input, preamp_output, drive, x_free, x_driven, xb_free = (data[:, k] for k in (1, 3, 5, 7, 9, 11))
+    held_x = data[:, 13]
     unit = STEP_UNIT[r]
     vcm = float(os.environ["SIGNOFF_VCM"])
 
@@ -632,6 +620,62 @@ def fit_steps(params, values, folder, r, s):
 
     params[f"load_low_{s}"] = preamp_delay(2 * unit, True)
     params[f"load_high_{s}"] = preamp_delay(7 * unit, False)
+
+    # kick of X leaving its upper range into OP - OM, with the input at the trip point; the
+    # model's answer is linear in the kick, so one run with a unit kick scales it
+    begin, end = KICK_START * unit, 13 * unit
+    rest = float(np.interp(begin, time, preamp_output))
+    window = (time >= begin) & (time <= end)
+    measured = preamp_output[window] - rest
+    peak = measured[np.argmax(np.abs(measured))]
+    x_rate = np.gradient(held_x, time)
+    middle = 0.5 * (params[f"xbal_{s}"] + params[f"xtop_{s}"])
+
+    def kicked(y, vx, rate_x):
+        loading = 1 + params[f"load_low_{s}"] + (params[f"load_high_{s}"] - params[f"load_low_{s}"]) \
+            * 0.5 * (1 + math.tanh((vx - middle) / 0.05))
+        share = 0.5 * (1 + math.tanh((vx - middle) / 0.1))
+        return [(omega * y[1] - share * rate_x) / loading, omega * (-y[0] - y[1] / q)]
+    grid, states = model_fit.integrate(kicked, [0.0, 0.0], begin, end, 1 / (20 * omega), time, [held_x, x_rate])
+    unit_answer = states[:, 0] + lead * states[:, 1]
+    unit_peak = unit_answer[np.argmax(np.abs(unit_answer))]
+    if unit_peak == 0:
+        raise SystemExit("error: the model gives no kick to scale")
+    params[f"kick_{s}"] = float(peak / unit_peak)
+
+    # the same fall of X with the output far from zero (50 mV at the input) shows how much of
+    # the loading's change comes back onto the output as charge
+    begin, end = SHARE_START * unit, STEP_STOP * unit
+    rest = float(np.interp(begin, time, preamp_output))
+    window = (time >= begin) & (time <= end)
+    measured = preamp_output[window] - rest
+    load_low, load_high, kick = params[f"load_low_{s}"], params[f"load_high_{s}"], params[f"kick_{s}"]
+
+    def answer(share):
+        def derivative(y, vx, rate_x):
+            edge = 0.5 * (1 + math.tanh((vx - middle) / 0.05))
+            loading = 1 + load_low + (load_high - load_low) * edge
+            loading_rate = (load_high - load_low) * 0.5 / 0.05 / math.cosh((vx - middle) / 0.05) ** 2 * rate_x
+            kicked_rate = kick * 0.5 * (1 + math.tanh((vx - middle) / 0.1)) * rate_x
+            return [(omega * y[1] - kicked_rate - share * y[0] * loading_rate) / loading,
+                    omega * (u0 - y[0] - y[1] / q)]
+        u0 = v1max * math.tanh(a1 * (np.interp(begin, time, preamp_input) - vos) / v1max)
+        grid, states = model_fit.integrate(derivative, [u0, 0.0], begin, end, 1 / (20 * omega), time,
+                                           [held_x, x_rate])
+        return np.interp(time[window], grid, states[:, 0] + lead * states[:, 1] - u0)
+
+    # least squares over the answer's whole course, on a grid and then refined
+    shares = np.linspace(-2.0, 3.0, 51)
+    errors = [float(np.sum((answer(w) - measured) ** 2)) for w in shares]
+    k = int(np.argmin(errors))
+    low, high = shares[max(k - 1, 0)], shares[min(k + 1, shares.size - 1)]
+    for _ in range(20):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if np.sum((answer(first) - measured) ** 2) < np.sum((answer(second) - measured) ** 2):
+            high = second
+        else:
+            low = first
+    params[f"charge_share_{s}"] = float(0.5 * (low + high))
 
     # second stage: capacitance at X below and above the threshold
     names = ["i2", "gm2", "vos2", "knee_up", "knee_down", "xtop", "clm_up", "clm_down", "xbal"]

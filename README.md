@@ -101,17 +101,21 @@ Each drawn block is one Magic script in `layout/`, built from the kit's device g
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this workplace, with ngspice, Magic and the SKY130 PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that list is what remains to be built or met. The present state is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command of this workplace, with ngspice, Magic, OpenVAF and the SKY130 PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that list is what remains to be built or met. The present state is SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make sim` | fast-range delay at tt, both common modes, printed |
 | `make test` | the Python tests, then `make layout` and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the preamplifier, the cell and the bias block into `build/layout/` |
+| `make model` | compiles `model/narzcd.va` with OpenVAF into `build/model/narzcd.osdi` |
 | `make cell-effect` | delay and supply current with the cell working and held off |
+| `make sweeps` | delay against overdrive, trip error against input slope and trip shift against ripple frequency on the model at tt and ss_hot, beside the transistors' ripple shift at 10 and 50 MHz, into `doc/data/` and `doc/img/` |
+| `make curves` | offset samples, preamplifier gain and output impedance at tt into `doc/data/` |
+| `make plots` | the datasheet's plots from `doc/data/` into `doc/img/` (needs matplotlib) |
 | `make pictures` | pictures of the drawn blocks into `doc/img/` (needs the klayout Python module) |
 
-`bash .ci/run` installs pytest, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 560 s of wall time on 8 cores.
+`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 560 s of wall time on 8 cores.
 
 narzcd has no synthesised logic: FAST is static and one inverter in the bias block decodes it. The logic checks of the specification (a self-checking bench, a reset test in Icarus, the OpenROAD flow and a logic fault) therefore have nothing to judge until a later range adds programmable hysteresis.
 
@@ -121,8 +125,9 @@ narzcd has no synthesised logic: FAST is static and one inverter in the bias blo
 |---|---|
 | `spice/` | the five blocks and the top level `narzcd`, one subcircuit a file |
 | `layout/` | one Magic script for each drawn block |
-| `benches/` | the sign-off benches, one ngspice deck a figure, with the shared fixture `narzcd_tb.spice` and the control scripts `trip.ctl`, `trip_op.ctl` and `delay.ctl`; `preamp_ac.sp`, `ncap_z.sp` and `bias_lines.sp` are the block benches |
-| `signoff/` | `narzcd.toml` (the locked rows on the extracted blocks), `schematic.toml` (headroom at seven corners and the crossing rows), `preamp.toml`, `ncap.toml` and `bias.toml` (one drawn block each), and `pending` |
-| `tests/` | tests of the project's own measurement code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `tools/` | `cell_effect.py` for `make cell-effect`, `layout_png.py` for `make pictures` |
-| `doc/` | design review, design notes, the behavioural model's description, layout pictures |
+| `benches/` | the sign-off benches, one ngspice deck a figure, with the shared fixture `narzcd_tb.spice` and the control scripts `trip.ctl`, `trip_op.ctl`, `delay.ctl` and `range_change.ctl`; `preamp_ac.sp`, `ncap_z.sp` and `bias_lines.sp` are the block benches, and `noise_share.py` reads the noise bench's per-device contributions |
+| `model/` | the Verilog-A behavioural model `narzcd.va` |
+| `signoff/` | `narzcd.toml` (the locked rows on the extracted blocks, the model bench and the own rows), `schematic.toml` (headroom at seven corners and the crossing rows), `preamp.toml`, `ncap.toml` and `bias.toml` (one drawn block each), and `pending` |
+| `tests/` | tests of the project's own measurement and fit code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tools/` | `model_bench.py` and `model_fit.py` (the model's block runs, fits and delay comparison), `model_sweeps.py` for `make sweeps`, `curves.py` and `plots.py` for `make curves` and `make plots`, `cell_effect.py` for `make cell-effect`, `layout_png.py` for `make pictures` |
+| `doc/` | the [datasheet](doc/datasheet.md), design review, design notes, the behavioural model's description, the noise estimate, recorded curves and sweeps in `doc/data/`, plots and layout pictures in `doc/img/` |

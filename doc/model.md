@@ -12,7 +12,7 @@
 | Offset | vid = V(INP, INM) - vos - vsup | vos puts the model's static trip point on the trip point of the blocks put together |
 | Supply | vsup = ksup s + ksup_hf (dV - s) + ksup2 s^2, with s = dV low-passed at fsup and dV = V(VDD) - vdd0 | ksup, ksup2: trip points at vdd and vdd +/- 50 mV (the two levels of the 100 mVpp ripple); ksup_hf and fsup: X's answer to the supply over its answer to the input, 1 kHz to 10 GHz |
 | Preamplifier | u = v1max tanh(a1 vid/v1max) into a zero fz and a pole pair f0, q; output pre + (f0/fz) rate | a1: DC gain; v1max: output at 200 mV; fz, f0, q: gain curve at the trip point |
-| Loading of the preamplifier | its capacitance times 1 + load_low below and 1 + load_high above the middle of X's upper range, and a charge kick0 X + kick1 X^2/2 + kick2 X^3/3 coupled from X | load_low, load_high: crossing times of the preamplifier's own steps with X held at its low and high rail; kick: OP - OM over X at 1 GHz with X driven |
+| Loading of the preamplifier | the rate of its output is divided by 1 + load_low below and 1 + load_high above the middle of X's upper range; a share charge_share of the loading's change returns onto the output as charge, and X kicks the output by kick over its upper range only | load_low, load_high: crossing times of the preamplifier's own steps with X held at its low and high rail; kick: the preamplifier's answer to X falling from its upper rail with the input at the trip point; charge_share: the same fall with 50 mV at the input |
 | Second stage | I(X) = i2/2 (1 + s) tanh((xtop - X)/knee_up)(1 + clm_up (xbal - X)) - i2/2 (1 - s) tanh(X/knee_down)(1 + clm_down (X - xbal)), s = tanh(gm2 (out1 - vos2)/i2) | least squares over the current into X held at the threshold and near both rails, and the free rails |
 | Capacitance at X | cx_low below xbal, cx_high above | crossing times of the second stage's own steps (OP, OM ramped, X free, output stage as load) |
 | Output stage | I(XB) = isn ln^2(1 + exp((X - vtn)/(2 nn ut))) tanh(XB/n_knee) - ipu (1 + lambda_pu (vinv - XB)) tanh((VDD - XB)/pu_knee) | EKV fit of the nmos current with XB held; pull-up current at three XB levels |
@@ -23,7 +23,7 @@
 
 ## Block runs
 
-The bench writes two decks into its run folder. `blocks.sp` holds fixtures side by side, each built from the instance lines of `spice/narzcd.spice` so that the wire loads come with them. The chain (bias, preamplifier, cell, second stage, output stage, kit inverter, with a zero-volt source in each block's supply) gives the preamplifier's transfer and gain curve, the trip point and the supply currents. The other fixtures share one bias block and hold the second stage with OP and OM driven, the second stage with X held, the preamplifier with X held, the output stage with X driven, the output stage with XB held and the kit inverter alone. Thresholds are found by bisection on operating points, four at a time. `steps.sp` steps each block alone from the state that the delay bench's steps start from, and the capacitances and loading factors are found by matching the block's own crossing time with a Runge-Kutta integration of the model's equation for that node alone.
+The bench writes two decks into its run folder. `blocks.sp` holds fixtures side by side, each built from the instance lines of `spice/narzcd.spice` so that the wire loads come with them. The chain (bias, preamplifier, cell, second stage, output stage, kit inverter, with a zero-volt source in each block's supply) gives the preamplifier's transfer and gain curve, the trip point and the supply currents. The other fixtures share one bias block and hold the second stage with OP and OM driven, the second stage with X held, the preamplifier with X held, the output stage with X driven, the output stage with XB held and the kit inverter alone. Thresholds are found by bisection on operating points, four at a time. `steps.sp` steps each block alone from the state that the delay bench's steps start from, and then moves X held at the preamplifier's load from its upper rail to the threshold, once with the input at the trip point and once 50 mV past it. The capacitances and loading factors are found by matching each block's own crossing time, and the kick and charge share by matching the peak of the preamplifier's answer, each with a Runge-Kutta integration of the model's equations for that block alone.
 
 ## Delay agreement
 
