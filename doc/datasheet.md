@@ -118,6 +118,15 @@ Three further sweeps run on the behavioural model and are recorded by `make swee
 
 `doc/img/sweep_ripple.png` (data in `doc/data/sweep_ripple.csv`) gives the mean trip shift against the frequency of a 100 mVpp square ripple on VDD, which extends the transistor figures at 10 and 50 MHz.
 
+| Corner, range | Delay at 1 / 10 / 100 mV (ns) | Trip lag at 0.01 / 1 / 10 mV/ns (mV) | Ripple shift at 10 MHz, model / transistors (mV) | Ripple shift at 50 MHz, model / transistors (mV) |
+|---|---|---|---|---|
+| tt, fast | 4.40 / 3.36 / 1.77 | 0.09 / 2.77 / 19.8 | 0.0089 / 0.0039 | 0.0133 / 0.0191 |
+| tt, low-power | 23.4 / 16.3 / 12.3 | 0.35 / 12.5 / 98.3 | 0.0015 / 0.0225 | 0.0008 / 0.0175 |
+| ss_hot, fast | 5.14 / 3.88 / 1.98 | 0.10 / 3.17 / 23.5 | 0.0157 / 0.0070 | 0.0141 / 0.0161 |
+| ss_hot, low-power | 25.2 / 17.6 / 12.5 | 0.39 / 13.5 / 105.7 | 0.0039 / 0.0112 | 0.0013 / 0.0217 |
+
+The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' only in order of magnitude in the fast range and is 3 to 20 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
+
 The model's agreement with the transistors is given in the section on the behavioural model.
 
 ## Negative-capacitance cell
@@ -174,15 +183,15 @@ The input pair gives about two thirds of the noise power in the fast range. The 
 `model/narzcd.va` is a Verilog-A model for OpenVAF with the same ports as `narzcd`, written with smooth functions and `ddt` only. It holds:
 
 - an input capacitance and an input offset for each range
-- a supply coupling into the input offset, with a linear and a square term behind a pole
-- the preamplifier as a tanh-limited gain into a zero and a complex pole pair, loaded by X and kicked by X through the second stage's gate-drain capacitance
+- a supply coupling into the input offset, with a low- and a high-frequency part either side of a pole, and a square term
+- the preamplifier as a tanh-limited gain into a zero and a complex pole pair, loaded by the second stage in the state of X and kicked by X over its upper range
 - the second stage as a tanh-limited tail current steered into X, with knees at both rails, channel-length modulation and a capacitance at X
 - the output stage as an NMOS in the EKV form against a pull-up current, with a capacitance at XB
 - the kit inverter with its threshold and drive
 - the supply current of each range and of the cell, with every current scaled by the reference at IBIAS
 - the range select, which follows FAST through a first-order lag of 200 ns
 
-The model bench (`tools/model_bench.py`, bench model in signoff/narzcd.toml) runs block fixtures from the netlist of the run at the run's corner. DC points give the gain, the trip point and the thresholds of each stage, an AC run gives the zero, pole pair and input capacitance, step runs of each block give the loading factors and capacitances, and the trip points at VDD plus and minus 50 mV give the two supply terms. The supply pole is set to the preamplifier's natural frequency and the range lag is not fitted, so the model does not stand for the range-change time. The bench then runs the fitted model and the transistors on the delay bench's stimulus and prints `delay_error_pct`, the larger of the absolute errors of the rising and falling delays.
+The model bench (`tools/model_bench.py`, bench model in signoff/narzcd.toml) runs block fixtures from the netlist of the run at the run's corner. DC points give the gain, the trip point and the thresholds of each stage, AC runs give the zero, pole pair and input capacitance and the supply coupling against frequency, step runs of each block give the loading factors, the kick, the share of the loading's change returned as charge and the capacitances, and the trip points at VDD plus and minus 50 mV give the low-frequency and square supply terms. The range lag is not fitted, so the model does not stand for the range-change time. [doc/model.md](model.md) gives every equation and what it is fitted to. The bench then runs the fitted model and the transistors on the delay bench's stimulus and prints `delay_error_pct`, the larger of the absolute errors of the rising and falling delays.
 
 | Corner | Fast range (%) | Low-power range (%) |
 |---|---|---|
