@@ -125,7 +125,7 @@ Three further sweeps run on the behavioural model and are recorded by `make swee
 | ss_hot, fast | 5.14 / 3.88 / 1.98 | 0.10 / 3.17 / 23.5 | 0.0157 / 0.0070 | 0.0141 / 0.0161 |
 | ss_hot, low-power | 25.2 / 17.6 / 12.5 | 0.39 / 13.5 / 105.7 | 0.0039 / 0.0112 | 0.0013 / 0.0217 |
 
-The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' only in order of magnitude in the fast range and is 3 to 20 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
+The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' only in order of magnitude in the fast range and is 3 to 22 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
 
 The model's agreement with the transistors is given in the section on the behavioural model.
 
