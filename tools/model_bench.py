@@ -814,15 +814,23 @@ def delays(text, name):
     return found
 
 
-def run_ngspice(deck, folder, name):
-    """Runs a deck in folder; ngspice's notes go to their own file, so that no line of the log is split."""
+def run_deck(deck, folder, name):
+    """Runs a deck in folder and returns its exit status, log and notes.
+
+    ngspice's notes go to their own file, so that no line of the log is split.
+    """
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log, notes = folder / f"{name}.log", folder / f"{name}.err"
     with open(log, "w") as out, open(notes, "w") as err:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err).returncode
-    text = log.read_text()
-    both = text + notes.read_text()
+    return status, log.read_text(), notes.read_text()
+
+
+def run_ngspice(deck, folder, name):
+    """Runs a deck in folder and returns its log; any error fails the bench."""
+    status, text, notes = run_deck(deck, folder, name)
+    both = text + notes
     if status != 0 or re.search(r"^error|Error:|Fatal", both, re.M):
         tail = "\n".join(both.splitlines()[-15:])
         raise SystemExit(f"error: ngspice failed on {name}.sp (exit {status}):\n{tail}")

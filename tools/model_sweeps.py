@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
@@ -242,13 +241,8 @@ def classify(status, log, notes):
 
 
 def run_point(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log, notes = folder / f"{name}.log", folder / f"{name}.err"
-    with open(log, "w") as out, open(notes, "w") as err:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err).returncode
-    text = log.read_text()
-    reason = classify(status, text, notes.read_text())
+    status, text, notes = model_bench.run_deck(deck, folder, name)
+    reason = classify(status, text, notes)
     if reason:
         raise PointFailure(reason)
     return text

@@ -53,10 +53,12 @@ The preamplifier, the cell and the bias block are drawn, and every row of `signo
 | Function at typical | 0 errors | 0 | function, tt | met |
 | Function | 0 errors | 0 | function, every corner | met |
 | Start-up | 0 errors | 0 | startup, every corner | met |
-| Model delay agreement | at most 15% | none | model bench not built | open |
+| Model delay agreement | at most 15% | MODEL_RANGE | model, MODEL_WORST | met |
 | Systematic trip point (own row) | -1 to +1 mV | -0.14 to +0.23 mV | offset with nominal devices, ss_hot, low-power, CM 0 | met |
+| Settling after a range change (own row) | at most 2 us | 0.48 to 0.69 us | range_change, ss_hot, to the low-power range | met |
+| Share of the poly loads in the noise at 1 MHz (own row, tt) | at least 3% | 13.3 to 15.4% | noise, fast range, CM 0 | met |
 
-Sign-off labels these rows "on the schematic" because the second stage, the output stage and the kit inverters have no layout. The headroom row (own, at least 50 mV) runs in `signoff/schematic.toml`, since it reads device operating points by instance name. It is met at the four locked corners, with 54.0 mV at least (input pair at ss_hot, low-power, CM 0 V), and missed at two crossings, as below.
+Sign-off labels these rows "on the schematic" because the second stage, the output stage and the kit inverters have no layout. The model row compares the Verilog-A model, fitted at each corner to block runs of the same netlists, with the transistors on the delay bench's stimulus ([doc/model.md](doc/model.md)). The [datasheet](doc/datasheet.md) gives every figure over the corners, the curves, the model sweeps of `make sweeps` and how to use narzcd in a converter. The headroom row (own, at least 50 mV) runs in `signoff/schematic.toml`, since it reads device operating points by instance name. It is met at the four locked corners, with 54.0 mV at least (input pair at ss_hot, low-power, CM 0 V), and missed at two crossings, as below.
 
 The crossings that the locked corners leave out (ff at 125 C and 1.62 V with high passives, ss at 125 C with low passives, ff at -40 C and 1.98 V with high passives) have their own rows in `signoff/schematic.toml`, on the schematic. Delay (at most 3.28 ns fast and 14.5 ns low-power), function, output impedance (least real part 16.2 ohm, peaking at most 1.53 dB) and the systematic trip point (-0.09 to +0.54 mV) are met there. The headroom row misses at ff_hot, where the cross-coupled cell device whose gate goes low is in triode 50 mV past the trip (-102.6 mV, low-power, CM 0.3 V), and at ss_hot_low, where the second stage's diode-side device keeps 18.4 mV in the fast range. `signoff/pending` lists both with the attempts made.
 
