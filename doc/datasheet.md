@@ -78,7 +78,7 @@ Unless a row says otherwise, the figures come from the signoff run of signoff/na
 | Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.42 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
 | Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 126.8 / 90.7 | | uV rms | | bench noise, extracted core, estimate from .noise |
 | Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 65 | | fF | | bench model, block run, extracted core |
-| Model delay error | 10 mV overdrive | 0.63 | 9.74 | 13.34 | % | at most 15 | row model_delay, model against extracted core |
+| Model delay error | 10 mV overdrive | 3.03 | 4.02 | 5.64 | % | at most 15 | row model_delay, model against extracted core |
 | Preamplifier gain | cell and second stage as load | 4.55 | 4.68 | 6.24 | | own row, at least 4.5 | signoff/preamp.toml, row preamp_gain, extracted preamplifier, the rest schematic |
 | Preamplifier bandwidth, fast range | 3 dB | 165 | 212 | 268 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
 | Preamplifier bandwidth, low-power range | 3 dB | 79 | 99 | 125 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
@@ -195,14 +195,14 @@ The model bench (`tools/model_bench.py`, bench model in signoff/narzcd.toml) run
 
 | Corner | Fast range (%) | Low-power range (%) |
 |---|---|---|
-| tt | 9.23 to 9.74 | 0.99 to 1.32 |
-| ss_cold | 6.74 to 7.98 | 11.00 to 11.17 |
-| ss_hot | 5.59 to 6.07 | 0.70 to 1.64 |
-| ff_cold | 12.67 to 13.34 | 0.63 to 0.99 |
+| tt | 3.91 to 4.02 | 3.43 to 3.50 |
+| ss_cold | 3.93 to 4.12 | 5.52 to 5.64 |
+| ss_hot | 3.33 to 3.48 | 3.03 to 3.47 |
+| ff_cold | 4.96 to 5.07 | 5.43 to 5.61 |
 
-These are from the signoff run of signoff/narzcd.toml, row model_delay, with the model fitted at each corner and compared with the extracted core, at both common modes. The specification's limit is 15%.
+These are from the signoff run of signoff/narzcd.toml in the last CI run, row model_delay, with the model fitted at each corner and compared with the extracted core, at both common modes. The specification's limit is 15%.
 
-The worse direction is the falling step everywhere. In the fast range the model is slower than the transistors (3.22 against 2.84 ns at ff_cold, CM 0.3 V), and in the low-power range at ss_cold it is faster (16.03 against 18.04 ns).
+The model's rising delay is 0.7 to 4.1% shorter than the transistors' everywhere. Its falling delay is 0.9 to 5.6% longer, except in the low-power range at ss_cold, where it is 5.5 to 5.6% shorter (17.03 against 18.04 ns at CM 0.3 V).
 
 ## Layout
 

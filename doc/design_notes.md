@@ -150,7 +150,7 @@ The current into X held near its rails did not fit a tanh pair with a linear out
 | 2 | zero and complex pole pair, kick of X | 20% (tt, fast range, falling; the faster preamplifier made the falling step faster still) |
 | 3 | second stage fitted near its rails, loading and capacitances fitted to each block's own steps, loading as charge | 13.3% (ff_cold, fast range, CM 0.3 V, falling, model slower), `signoff run` of `signoff/narzcd.toml` |
 | 4 | loading on the output's rate, kick of X from its upper rail fitted to a block step | 12.6% (ss_cold, fast range, falling, model faster), `signoff sim` of the model bench at ss_cold and ff_cold |
-| 5 | as 4, with a fitted share of the loading's change returned as charge | see the README's results table |
+| 5 | as 4, with a fitted share of the loading's change returned as charge | 5.64% (ss_cold, low-power range, CM 0.3 V, falling, model faster), `signoff run` of `signoff/narzcd.toml` in CI |
 
 ### Loading as charge or as capacitance
 With the preamplifier's loading written as a charge (loading times output), X leaving its upper rail during a falling step pushed charge back onto the output, which stalled it near 0.03 V for 0.5 ns (tt, fast range) and left the model 9 to 13% slow in the fast range's falling step. Written on the output's rate instead, with the kick of X fitted to a block run, the model was 8 to 13% fast in the same step. The block run that now fits the share of the loading's change that returns as charge moves X from its upper rail with 50 mV at the input, where the two forms differ most. The share comes out at 0.44 in the fast range and -0.56 in the low-power range at tt, where the preamplifier's loading is larger with X low than with X high.
