@@ -1,6 +1,5 @@
-// narzcd behavioural model
-// every parameter ending in _f belongs to the fast range and in _l to the low-power range;
-// the block runs of tools/model_bench.py fit them at each corner
+// parameters ending in _f belong to the fast range and those ending in _l to the low-power
+// range; tools/model_bench.py fits both at each corner
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -117,6 +116,13 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     // leakage that keeps the matrix regular where a tanh saturates
     parameter real gleak = 1e-9 from (0:inf);
 
+    // ln(cosh(u)) without overflow far from the centre
+    analog function real log_cosh;
+        input u;
+        real u;
+        log_cosh = abs(u) + ln(1 + exp(-2*abs(u))) - ln(2);
+    endfunction
+
     real vdd, select, fast, ratio;
     real cin, vos, fsup, ksup, ksup_hf, ksup2, a1, fz, f0, q, kick_gain, charge_share, v1max;
     real vos2, gm2, i2, xbal, xtop, knee_up, knee_down, clm_up, clm_down, cx_low, cx_high, cxb_low, cxb_high, ipu, lambda_pu, idd;
@@ -124,6 +130,8 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     real deviation, vid, drive, out1, steer, vx, vxb, pull_up, pull_down, sink, switched;
 
     analog begin
+        // every capacitance sits inside ddt as a charge, since a range-dependent factor outside
+        // it makes OpenVAF add implicit equations that stall the time step
         vdd = V(VDD, VSS);
 
         // range, settling with the bias lines
@@ -200,17 +208,16 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
         pull_up = 0.5*i2*ratio*(1 + steer)*tanh((xtop - vx)/knee_up)*(1 + clm_up*(xbal - vx));
         pull_down = 0.5*i2*ratio*(1 - steer)*tanh(vx/knee_down)*(1 + clm_down*(vx - xbal));
         I(x, VSS) <+ pull_down - pull_up + gleak*vx
-            + ddt(cx_low*vx + (cx_high - cx_low)*0.5*(vx + 0.05*ln(cosh((vx - xbal)/0.05))));
+            + ddt(cx_low*vx + (cx_high - cx_low)*0.5*(vx + 0.05*log_cosh((vx - xbal)/0.05)));
 
         // output stage
         vxb = V(xb, VSS);
         sink = isn*pow(ln(1 + limexp((vx - vtn)/(2*nn*ut))), 2)*tanh(vxb/n_knee);
         pull_up = ipu*ratio*(1 + lambda_pu*(vinv - vxb))*tanh((vdd - vxb)/pu_knee);
         I(xb, VSS) <+ sink - pull_up + gleak*vxb
-            + ddt(cxb_low*vxb + (cxb_high - cxb_low)*0.5*(vxb + 0.05*ln(cosh((vxb - vinv)/0.05))));
+            + ddt(cxb_low*vxb + (cxb_high - cxb_low)*0.5*(vxb + 0.05*log_cosh((vxb - vinv)/0.05)));
 
-        // kit inverter; every capacitance sits inside ddt, since a range-dependent factor
-        // outside it makes OpenVAF add implicit equations that stall the time step
+        // kit inverter
         switched = 0.5*(1 + tanh((vxb - vinv)/vinv_width));
 
         I(OUT, VSS) <+ ion_n*switched*tanh(V(OUT, VSS)/out_knee) - ion_p*(1 - switched)*tanh(V(VDD, OUT)/out_knee) + gleak*V(OUT, VSS) + ddt(cout*V(OUT, VSS));

@@ -284,26 +284,12 @@ def block_control(r, fast, vdd):
                 "let current = i(vg_xb)",
                 f"echo \"fit pullup_{name}_{r} $&current\""]
 
-    # capacitance at X, XB and the inverter's output, at 1 GHz, where the conductances are small
-    out += ["alter ve_x acmag = 1", "alter vg_xb acmag = 1", "alter vh_out acmag = 1",
-            f"alter vh_out dc = {half}", "alter vh_xb dc = 0"]
-    x_levels = ["0.15", "$threshold - 0.15", "$threshold + 0.15", "$xrail_high - 0.1"]
-    xb_levels = ["0.1", "0.3", "0.5", "$inverter - 0.1"]
-    for index, (x_level, xb_level) in enumerate(zip(x_levels, xb_levels)):
-        out += [f"let level_x = {x_level}",
-                f"let level_xb = {xb_level}",
-                f"echo \"fit cx_level_{index}_{r} $&level_x\"",
-                f"echo \"fit cxb_level_{index}_{r} $&level_xb\"",
-                "alter ve_x dc = $&level_x",
-                "alter vg_xb dc = $&level_xb",
-                "ac lin 1 1g 1g",
-                "let cx = -imag(i(ve_x))/(2*pi*1e9)",
-                "let cxb = -imag(i(vg_xb))/(2*pi*1e9)",
-                "let cout = -imag(i(vh_out))/(2*pi*1e9)",
-                f"echo \"fit cx_{index}_{r} $&cx\"",
-                f"echo \"fit cxb_{index}_{r} $&cxb\"",
-                f"echo \"fit cout_{index}_{r} $&cout\""]
-    out += ["alter ve_x acmag = 0", "alter vg_xb acmag = 0", "alter vh_out acmag = 0"]
+    # capacitance at the inverter's output, at 1 GHz, where its conductance is small
+    out += ["alter vh_out acmag = 1", f"alter vh_out dc = {half}", "alter vh_xb dc = 0",
+            "ac lin 1 1g 1g",
+            "let cout = -imag(i(vh_out))/(2*pi*1e9)",
+            f"echo \"fit cout_{r} $&cout\"",
+            "alter vh_out acmag = 0"]
 
     # inverter drive, output held at half the supply
     for name, level in (("low", "0"), ("high", f"{vdd}")):
@@ -437,7 +423,7 @@ def step_deck(env, values):
 
 def block_names():
     """Every value that the block deck must leave, per range."""
-    names = ["vref", "level", "trip", "balance", "threshold", "inverter", "xrail_high", "xrail_low",
+    names = ["vref", "level", "cout", "trip", "balance", "threshold", "inverter", "xrail_high", "xrail_low",
              "pullup_low", "pullup_high", "pullup_mid", "inverter_drive_low", "inverter_drive_high", "cin",
              "current_total"]
     names += [f"pre_{label(step)}" for step in PREAMP_STEPS]
@@ -447,7 +433,6 @@ def block_names():
     names += [f"stage2_x{label(s)}" for s in (0.02, -0.02)]
     names += [f"stage2_rail_{side}_{k}" for side in ("low", "high") for k in range(len(RAIL_OFFSETS))]
     names += [f"outstage_{label(s)}" for s in OUTSTAGE_SHIFTS]
-    names += [f"{kind}_{index}" for kind in ("cx", "cxb", "cout", "cx_level") for index in range(4)]
     names += [f"trip_supply_{label(s)}" for s in (-SUPPLY_STEP, SUPPLY_STEP)]
     return [f"{name}_{r}" for r in RANGES for name in names]
 
@@ -493,7 +478,7 @@ def fit(values, vdd, temp, folder):
     params["vinv"] = v("inverter", "fast")
     params["ion_n"] = abs(v("inverter_drive_high", "fast"))
     params["ion_p"] = abs(v("inverter_drive_low", "fast"))
-    params["cout"] = sum(v(f"cout_{k}", "fast") for k in range(4)) / 4
+    params["cout"] = v("cout", "fast")
     params["vref"] = v("vref", "fast")
     params["vref_slope"] = 0.05
 

@@ -23,7 +23,7 @@
 
 ## Block runs
 
-The bench writes two decks into its run folder. `blocks.sp` holds fixtures side by side, each built from the instance lines of `spice/narzcd.spice` so that the wire loads come with them. The chain (bias, preamplifier, cell, second stage, output stage, kit inverter, with a zero-volt source in each block's supply) gives the preamplifier's transfer and gain curve, the trip point and the supply currents. The other fixtures share one bias block and hold the second stage with OP and OM driven, the second stage with X held, the preamplifier with X held, the output stage with X driven, the output stage with XB held and the kit inverter alone. Thresholds are found by bisection on operating points, four at a time. `steps.sp` steps each block alone from the state that the delay bench's steps start from, and then moves X held at the preamplifier's load from its upper rail to the threshold, once with the input at the trip point and once 50 mV past it. The capacitances and loading factors are found by matching each block's own crossing time, and the kick and charge share by matching the peak of the preamplifier's answer, each with a Runge-Kutta integration of the model's equations for that block alone.
+The bench writes two decks into its run folder. `blocks.sp` holds fixtures side by side, each built from the instance lines of `spice/narzcd.spice` so that the wire loads come with them. The chain (bias, preamplifier, cell, second stage, output stage, kit inverter, with a zero-volt source in each block's supply) gives the preamplifier's transfer and gain curve, the trip point and the supply currents. The other fixtures share one bias block and hold the second stage with OP and OM driven, the second stage with X held, the output stage with X driven, the output stage with XB held and the kit inverter alone. Thresholds are found by bisection on operating points, four at a time. `steps.sp` (the preamplifier with X held, the second stage with OP and OM ramped, the output stage with X ramped) steps each block alone from the state that the delay bench's steps start from, and then moves X held at the preamplifier's load from its upper rail to the threshold, once with the input at the trip point and once 50 mV past it. The capacitances and loading factors are found by matching each block's own crossing time, and the kick and charge share by matching the peak of the preamplifier's answer, each with a Runge-Kutta integration of the model's equations for that block alone.
 
 ## Delay agreement
 
