@@ -113,9 +113,6 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
     parameter real out_knee = 0.2 from (0:inf);
     parameter real cout = 1e-15 from [0:inf);
 
-    // leakage that keeps the matrix regular where a tanh saturates
-    parameter real gleak = 1e-9 from (0:inf);
-
     // ln(cosh(u)) without overflow far from the centre
     analog function real log_cosh;
         input u;
@@ -207,19 +204,19 @@ module narzcd_va(VDD, VSS, INP, INM, FAST, IBIAS, OUT);
         steer = tanh(gm2*(out1 - vos2)/(i2*ratio));
         pull_up = 0.5*i2*ratio*(1 + steer)*tanh((xtop - vx)/knee_up)*(1 + clm_up*(xbal - vx));
         pull_down = 0.5*i2*ratio*(1 - steer)*tanh(vx/knee_down)*(1 + clm_down*(vx - xbal));
-        I(x, VSS) <+ pull_down - pull_up + gleak*vx
+        I(x, VSS) <+ pull_down - pull_up
             + ddt(cx_low*vx + (cx_high - cx_low)*0.5*(vx + 0.05*log_cosh((vx - xbal)/0.05)));
 
         // output stage
         vxb = V(xb, VSS);
         sink = isn*pow(ln(1 + limexp((vx - vtn)/(2*nn*ut))), 2)*tanh(vxb/n_knee);
         pull_up = ipu*ratio*(1 + lambda_pu*(vinv - vxb))*tanh((vdd - vxb)/pu_knee);
-        I(xb, VSS) <+ sink - pull_up + gleak*vxb
+        I(xb, VSS) <+ sink - pull_up
             + ddt(cxb_low*vxb + (cxb_high - cxb_low)*0.5*(vxb + 0.05*log_cosh((vxb - vinv)/0.05)));
 
         // kit inverter
         switched = 0.5*(1 + tanh((vxb - vinv)/vinv_width));
 
-        I(OUT, VSS) <+ ion_n*switched*tanh(V(OUT, VSS)/out_knee) - ion_p*(1 - switched)*tanh(V(VDD, OUT)/out_knee) + gleak*V(OUT, VSS) + ddt(cout*V(OUT, VSS));
+        I(OUT, VSS) <+ ion_n*switched*tanh(V(OUT, VSS)/out_knee) - ion_p*(1 - switched)*tanh(V(VDD, OUT)/out_knee) + ddt(cout*V(OUT, VSS));
     end
 endmodule

@@ -102,12 +102,6 @@ def test_supply_terms_sign_and_size():
     assert linear < 0
 
 
-def test_kick_polynomial():
-    levels = [0.1, 0.4, 0.7, 1.0]
-    assert model_fit.cubic_charge(levels, [0.01 + 0.02 * v + 0.03 * v * v for v in levels]) == pytest.approx(
-        (0.01, 0.02, 0.03))
-
-
 def test_least_squares_within_bounds():
     target = np.array([1.0, 3.0])
     best, _ = model_fit.least_squares(lambda x: x - target, [0.0, 0.0], [-5, -5], [5, 5])

@@ -5,21 +5,11 @@ import pathlib
 import re
 import sys
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from curves import read_figures  # noqa: E402
+
 RUN_FOLDER = re.compile(r"(?:_iref_ua_([0-9.]+))?_vcm_([0-9.]+)$")
 REFERENCE_UA = 10.0
-
-
-def read_figures(log_text):
-    figures = {}
-    for line in log_text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"unreadable figure: {line.strip()}") from None
-    return figures
 
 
 def bench_runs(folder):

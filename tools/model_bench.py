@@ -565,10 +565,6 @@ def fit(values, vdd, temp, folder):
     return params
 
 
-def smooth_step(v, centre, width=0.05):
-    return 0.5 * (1 + np.tanh((v - centre) / width))
-
-
 def fit_steps(params, values, folder, r, s):
     """Loading factors and capacitances that give each block's own step times, from the block steps."""
     data = np.loadtxt(folder / f"steps_{r}.txt")
@@ -662,55 +658,49 @@ def fit_steps(params, values, folder, r, s):
             low = first
     params[f"charge_share_{s}"] = float(0.5 * (low + high))
 
+    def node_capacitance(current, conductance, state, begin, start, driving, node, level, rising, lowest):
+        """Capacitance that lets a node driven by current(y, u) cross level when the block's node does."""
+        def delay(capacitance):
+            # explicit steps stay stable under twice the node's time constant at its steepest
+            step = min(unit / 400, 2 * capacitance / conductance)
+            grid, y = model_fit.integrate(lambda y, u: [current(y[0], u) / capacitance], [state], begin,
+                                          start + 3 * unit, step, time, [driving])
+            return model_fit.crossing(grid, y[:, 0], level, start, rising) - start
+        target = model_fit.crossing(time, node, level, start, rising) - start
+        return model_fit.bisect_parameter(delay, target, lowest, 1e-12, 20)
+
     # second stage: capacitance at X below and above the threshold
     names = ["i2", "gm2", "vos2", "knee_up", "knee_down", "xtop", "clm_up", "clm_down", "xbal"]
     stage2 = {name: params[f"{name}_{s}"] for name in names}
     threshold = v("threshold")
+    steepest = stage2["i2"] * (1 + stage2["clm_up"] + stage2["clm_down"]) / min(stage2["knee_up"], stage2["knee_down"])
 
-    def stage2_delay(start, rising):
+    def stage2_current(vx, d):
+        return float(model_fit.stage2_current(stage2, d, vx))
+
+    for name, start, rising in (("cx_low", 2 * unit, True), ("cx_high", 7 * unit, False)):
         begin = start - 0.5 * unit
         d0 = float(np.interp(begin, time, drive))
-        x0 = solve(lambda x: -float(model_fit.stage2_current(stage2, d0, x)), 0.0, 0.0, stage2["xtop"])
-
-        def delay(capacitance):
-            def derivative(y, d):
-                return [float(model_fit.stage2_current(stage2, d, y[0])) / capacitance]
-            # explicit steps stay stable under twice the node's time constant at its steepest
-            steepest = stage2["i2"] * (1 + stage2["clm_up"] + stage2["clm_down"]) \
-                / min(stage2["knee_up"], stage2["knee_down"])
-            step = min(unit / 400, 2 * capacitance / steepest)
-            grid, x = model_fit.integrate(derivative, [x0], begin, start + 3 * unit, step, time, [drive])
-            return model_fit.crossing(grid, x[:, 0], threshold, start, rising) - start
-        target = model_fit.crossing(time, x_free, threshold, start, rising) - start
-        return model_fit.bisect_parameter(delay, target, 10e-15, 1e-12, 20)
-
-    params[f"cx_low_{s}"] = stage2_delay(2 * unit, True)
-    params[f"cx_high_{s}"] = stage2_delay(7 * unit, False)
+        x0 = solve(lambda x: -stage2_current(x, d0), 0.0, 0.0, stage2["xtop"])
+        params[f"{name}_{s}"] = node_capacitance(stage2_current, steepest, x0, begin, start, drive, x_free,
+                                                 threshold, rising, 10e-15)
 
     # output stage: capacitance at XB above the inverter's threshold (XB falls) and below it
     vinv, vdd = params["vinv"], params["vdd0"]
 
-    def output_delay(start, rising):
+    def sink(vx):
+        return float(model_fit.ekv_current(vx, params["isn"], params["vtn"], params["nn"], params["ut"]))
+
+    def output_current(vxb, vx):
+        pull_up = params[f"ipu_{s}"] * (1 + params[f"lambda_pu_{s}"] * (vinv - vxb)) \
+            * math.tanh((vdd - vxb) / params["pu_knee"])
+        return pull_up - sink(vx) * math.tanh(vxb / params["n_knee"])
+
+    steepest = params[f"ipu_{s}"] / params["pu_knee"] + sink(max(x_driven)) / params["n_knee"]
+    for name, start, rising in (("cxb_high", 2 * unit, False), ("cxb_low", 7 * unit, True)):
         begin = start - 0.1 * unit
-        y0 = float(np.interp(begin, time, xb_free))
-
-        def delay(capacitance):
-            def derivative(y, vx):
-                sink = float(model_fit.ekv_current(vx, params["isn"], params["vtn"], params["nn"], params["ut"])) \
-                    * math.tanh(y[0] / params["n_knee"])
-                pull_up = params[f"ipu_{s}"] * (1 + params[f"lambda_pu_{s}"] * (vinv - y[0])) \
-                    * math.tanh((vdd - y[0]) / params["pu_knee"])
-                return [(pull_up - sink) / capacitance]
-            steepest = params[f"ipu_{s}"] / params["pu_knee"] + float(model_fit.ekv_current(
-                max(x_driven), params["isn"], params["vtn"], params["nn"], params["ut"])) / params["n_knee"]
-            step = min(unit / 400, 2 * capacitance / steepest)
-            grid, xb = model_fit.integrate(derivative, [y0], begin, start + 3 * unit, step, time, [x_driven])
-            return model_fit.crossing(grid, xb[:, 0], vinv, start, rising) - start
-        target = model_fit.crossing(time, xb_free, vinv, start, rising) - start
-        return model_fit.bisect_parameter(delay, target, 2e-15, 1e-12, 20)
-
-    params[f"cxb_high_{s}"] = output_delay(2 * unit, False)
-    params[f"cxb_low_{s}"] = output_delay(7 * unit, True)
+        params[f"{name}_{s}"] = node_capacitance(output_current, steepest, float(np.interp(begin, time, xb_free)),
+                                                 begin, start, x_driven, xb_free, vinv, rising, 2e-15)
 
 
 def read_complex(path):
@@ -748,33 +738,55 @@ def control_text(name):
     return "\n".join(lines) + "\n"
 
 
+INCLUDE = re.compile(r"^\.include (\S+)$")
+TOP_LEVEL = ".include ../spice/narzcd.spice"
+
+
+def bench_parts(name):
+    """Netlist and control lines of a bench deck, title left out."""
+    lines = (ROOT / "benches" / name).read_text().splitlines()
+    try:
+        start = [line.strip().lower() for line in lines].index(".control")
+        end = [line.strip().lower() for line in lines].index(".endc")
+    except ValueError:
+        raise SystemExit(f"error: benches/{name} has no control block") from None
+    return lines[1:start], lines[start + 1:end]
+
+
+def inline(lines):
+    """Lines with every include of a bench file written out."""
+    out = []
+    for line in lines:
+        match = INCLUDE.match(line.strip())
+        out += control_text(match.group(1)).splitlines() if match else [line]
+    return out
+
+
+def bench_deck(env, bench, dut, first=(), title=None, control=None, parameters=()):
+    """A bench deck of benches/ around dut in place of the top-level include, with the run's
+    header, its own control lines if given, and first run ahead of the control block."""
+    netlist, bench_control = bench_parts(bench)
+    if sum(line.strip() == TOP_LEVEL for line in netlist) != 1:
+        raise SystemExit(f"error: benches/{bench} does not include the top-level netlist once")
+    netlist = [line for line in netlist if line.strip() != TOP_LEVEL]
+    heading = title or (ROOT / "benches" / bench).read_text().splitlines()[0]
+    lines = [heading, *dut, f".include {env['SIGNOFF_HEADER']}", ".include kit_cells.spice"]
+    lines += [f".param {name}={value:.9g}" for name, value in parameters]
+    lines += inline(netlist)
+    lines += [".control", *first]
+    lines += inline(bench_control) if control is None else control
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def delay_deck(env, dut, first=(), waves=None):
     """The delay bench around either the transistors or the model."""
-    vdd, vcm, fast = env["SIGNOFF_VDD"], env["SIGNOFF_VCM"], env["SIGNOFF_FAST"]
-    control = control_text("delay.ctl")
+    control = None
     if waves:
-        control = control.replace("tran $&tstep $&tstop",
-                                  f"tran $&tstep $&tstop\nwrdata {waves} v(inp)-v(inm) v(out)")
-    return "\n".join([
-        "narzcd delay at 10 mV overdrive after 50 mV the other way",
-        *dut,
-        f".include {env['SIGNOFF_HEADER']}",
-        ".include kit_cells.spice",
-        f".param fast={fast}",
-        f".param vcm={vcm}",
-        (ROOT / "benches/narzcd_tb.spice").read_text(),
-        f"vdd vdd 0 {vdd}",
-        "iref vdd ibias 10u",
-        "vinp sp 0 pwl(0 {vcm} 1 {vcm})",
-        f".csparam vddv={vdd}",
-        f".csparam vcmv={vcm}",
-        f".csparam fastv={fast}",
-        ".control",
-        *first,
-        "set num_threads=1",
-        control,
-        ".endc",
-        ".end"]) + "\n"
+        text = "\n".join(inline(bench_parts("delay.sp")[1]))
+        control = text.replace("tran $&tstep $&tstop",
+                               f"tran $&tstep $&tstop\nwrdata {waves} v(inp)-v(inm) v(out)").splitlines()
+    return bench_deck(env, "delay.sp", dut, first, control=control)
 
 
 def transistor_dut(env):

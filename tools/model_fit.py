@@ -145,17 +145,6 @@ def fit_second_order(frequency, gain):
     return math.exp(x[0]), math.exp(x[1]), float(x[2])
 
 
-def cubic_charge(levels, ratios):
-    """Coefficients c0, c1, c2 of a ratio c0 + c1 v + c2 v^2 fitted to samples at levels."""
-    levels = np.asarray(levels, dtype=float)
-    ratios = np.asarray(ratios, dtype=float)
-    if levels.size < 3 or levels.size != ratios.size:
-        raise ValueError("the kick needs three or more samples")
-    matrix = np.vstack([np.ones_like(levels), levels, levels ** 2]).T
-    coefficients, *_ = np.linalg.lstsq(matrix, ratios, rcond=None)
-    return tuple(float(c) for c in coefficients)
-
-
 def least_squares(residuals, start, lower, upper, iterations=60):
     """Levenberg-Marquardt within bounds, with a forward-difference Jacobian."""
     x = np.clip(np.asarray(start, dtype=float), lower, upper)

@@ -89,44 +89,14 @@ def ripple_shift(quiet, rippled):
 
 # decks around the model
 
-INCLUDE = re.compile(r"^\.include (\S+)$")
-
-
-def bench_parts(name):
-    """Netlist and control lines of a bench deck, title left out."""
-    lines = (ROOT / "benches" / name).read_text().splitlines()
-    try:
-        start = [line.strip().lower() for line in lines].index(".control")
-        end = [line.strip().lower() for line in lines].index(".endc")
-    except ValueError:
-        raise SystemExit(f"error: benches/{name} has no control block") from None
-    return lines[1:start], lines[start + 1:end]
-
-
-def inline(lines):
-    out = []
-    for line in lines:
-        match = INCLUDE.match(line.strip())
-        out += model_bench.control_text(match.group(1)).splitlines() if match else [line]
-    return out
+bench_parts = model_bench.bench_parts
+inline = model_bench.inline
 
 
 def model_deck(env, params, bench, title, control=None, parameters=()):
     """A bench deck with the model in place of the transistors, and control lines of its own if given."""
-    netlist, bench_control = bench_parts(bench)
-    transistors = [line for line in netlist if line.strip() == ".include ../spice/narzcd.spice"]
-    if len(transistors) != 1:
-        raise SystemExit(f"error: benches/{bench} does not include the top-level netlist once")
-    netlist = [line for line in netlist if line not in transistors]
-    lines = [title, *model_bench.model_dut(params),
-             f".include {env['SIGNOFF_HEADER']}",
-             ".include kit_cells.spice"]
-    lines += [f".param {name}={value:.9g}" for name, value in parameters]
-    lines += inline(netlist)
-    lines += [".control", f"pre_osdi {OSDI}"]
-    lines += inline(bench_control) if control is None else control
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return model_bench.bench_deck(env, bench, model_bench.model_dut(params), [f"pre_osdi {OSDI}"], title,
+                                  control, parameters)
 
 
 def replace_once(text, old, new):

@@ -221,6 +221,14 @@ def mark_failures(axis, failures):
                   transform=axis.get_xaxis_transform(), label="failed" if index == 0 else None)
 
 
+def finish(fig, axis, failures, bottom=0.06, **legend):
+    """Failures marked, legend and layout set, for the sweep plots."""
+    mark_failures(axis, failures)
+    axis.legend(fontsize=legend.pop("fontsize", 7), **legend)
+    fig.tight_layout(rect=(0, bottom, 1, 1))
+    return fig
+
+
 def positive_scale(axis, values, threshold):
     if np.all(values[np.isfinite(values)] > 0):
         axis.set_yscale("log")
@@ -239,10 +247,7 @@ def sweep_delay_overdrive(table):
     axis.yaxis.set_major_formatter(plain)
     axis.yaxis.set_minor_formatter(plain)
     axis.tick_params(which="both", labelsize=7)
-    mark_failures(axis, failures)
-    axis.legend(fontsize=7)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
-    return fig
+    return finish(fig, axis, failures)
 
 
 @figure("sweep_trip_slope")
@@ -251,10 +256,7 @@ def sweep_trip_slope(table):
                                      "Verilog-A model trip error against input slope, mean of both directions",
                                      "input slope (mV/ns)", "trip error past the trip point (mV)")
     positive_scale(axis, table.column("lag_mean_mv"), 0.01)
-    mark_failures(axis, failures)
-    axis.legend(fontsize=7)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
-    return fig
+    return finish(fig, axis, failures)
 
 
 @figure("sweep_ripple")
@@ -272,10 +274,7 @@ def sweep_ripple(table):
         failures += [(value, f"C{index}") for value in missed]
     both = np.concatenate([table.column("model_shift_mv"), table.column("transistor_shift_mv")])
     positive_scale(axis, both, 1e-4)
-    mark_failures(axis, failures)
-    axis.legend(fontsize=6, ncol=3)
-    fig.tight_layout(rect=(0, 0.09, 1, 1))
-    return fig
+    return finish(fig, axis, failures, bottom=0.09, fontsize=6, ncol=3)
 
 
 def draw(tables, out):

@@ -159,7 +159,7 @@ With the preamplifier's loading written as a charge (loading times output), X le
 The largest error of the last CI run is the falling step in the low-power range at ss_cold, CM 0.3 V, where the model decides 1.0 ns early (17.03 against 18.04 ns). The waveforms of both runs (OP - OM, X, XB, OUT) show the transistors' preamplifier overshooting to -0.100 V at OP - OM 10 ns after the step, twice its final value, while the model's reaches -0.059 V. With the smaller drive the model's X settles 0.18 V above ground instead of 0.013 V, but the output stage's nmos sinks little there, and XB rises at nearly the same rate in both. The model's inverter then switches where XB passes its DC threshold (0.67 V), while the transistors' OUT crosses half-way only when XB has reached 0.82 V, because the kit inverter's gate-drain feedback holds XB back on its 1 uA pull-up. A fit of the output stage to OUT's half-way point instead of XB's threshold crossing was tried and dropped, since it counted the inverter's delay twice in the fast range (tt, fast range, CM 0 V: 7.3% instead of 3.9%). In the rising step of the same case OP - OM agrees within 5 mV from 4 ns on, and X leads by at most 0.1 V.
 
 ### Transient stalled on a range-dependent capacitance
-A model with `cx*ddt(V(x))`, where cx depends on the range node, made OpenVAF add one implicit equation for each such term. At rest the time step of the delay deck fell to below a femtosecond and the run never ended. Every capacitance now sits inside `ddt` as a charge. Before that was found, the internal nodes were scaled by 1 MOhm instead of 1 kOhm, which also removed 5 fs steps at rest, and the inverter's pull-up was moved from a VDD-to-OUT branch onto the OUT-to-VSS branch, which let the first nanosecond run but not the step.
+A model with `cx*ddt(V(x))`, where cx depends on the range node, made OpenVAF add one implicit equation for each such term. At rest the time step of the delay deck fell to below a femtosecond and the run never ended. Every capacitance now sits inside `ddt` as a charge. Before that was found, the internal nodes were scaled by 1 MOhm instead of 1 kOhm, which also removed 5 fs steps at rest, and the inverter's pull-up was moved from a VDD-to-OUT branch onto the OUT-to-VSS branch, which let the first nanosecond run but not the step. A 1 nS leak on X, XB and OUT, also added then, changed no delay by more than 0.003 ns once the charges sat inside `ddt` (ss_cold, ff_cold and ss_hot decks of a CI run), so it was taken out again.
 
 ### Split lines in the block log
 ngspice wrote its gmin-stepping notes to the same file as the results, and at CM 0.3 V a note landed inside a result line, so the fit stopped on a missing value. Its notes now go to a file of their own.
