@@ -62,14 +62,14 @@ The plan was reviewed before any circuit was designed, by reviewers who had read
      - The error is the largest absolute relative error over the rising and falling steps, each against the transistors' delay in the same direction.
      - model_delay row (the command bench ``model``)
      - Not built yet. The definition is part of the model's description.
-     - Closed. ``tools/model_bench.py`` prints ``delay_error_pct`` as defined, with a test that a too-fast model, a too-slow one and swapped directions all fail. ``signoff run`` of ``signoff/narzcd.toml`` in CI, four locked corners, both ranges and both common modes (extracted blocks): 3.03 to 5.64%, worst at ss_cold, low-power range, CM 0.3 V, falling, with the model faster. The rising delay is the worse direction in the fast range at ss_cold, which the per-direction definition shows.
+     - Closed. ``tools/model_bench.py`` prints ``delay_error_pct`` as defined, with a test that a too-fast model, a too-slow one and swapped directions all fail. ``signoff run`` of ``signoff/narzcd.toml`` in CI, four locked corners, both ranges and both common modes (extracted blocks): 3.02 to 5.65%, worst at ss_cold, low-power range, CM 0.3 V, falling, with the model faster. The rising delay is the worse direction in the fast range at ss_cold, which the per-direction definition shows.
    * - S3
      - A linear VDD-to-offset coupling with one pole gives zero mean trip shift under a symmetric square ripple at any frequency, so the model's ripple sweep shows nothing while the transistors shift.
      - medium
      - The model gets a smooth even-order supply term beside the coupling, both fitted to transistor ripple runs at each corner, and the sweep records the model's shift beside the transistors' at 10 and 50 MHz.
      - model bench and the ripple-frequency sweep of ``make sweeps``
      - Not built yet. The transistors shift by at most 0.074 mV at 10 MHz and 0.077 mV at 50 MHz, so the term is small, but it must still be fitted and compared.
-     - The model carries the even-order term ``ksup2`` beside a coupling with a low- and a high-frequency part either side of a pole. They are fitted at each corner to transistor runs of the chain of blocks: trip points at the ripple's two supply levels (vdd +/- 50 mV) and the answer of X to the supply against frequency. The sweep of ``make sweeps`` records both (``doc/data/sweep_ripple.csv``, CM 0 V): at tt the model shifts by 0.0089 and 0.0133 mV at 10 and 50 MHz in the fast range against the transistors' 0.0039 and 0.0191 mV, and by 0.0015 and 0.0008 mV in the low-power range against 0.0225 and 0.0175 mV. The static even-order term does not hold the transistors' rectification of a fast ripple, so the model's shift is 3 to 22 times too small in the low-power range.
+     - The model carries the even-order term ``ksup2`` beside a coupling with a low- and a high-frequency part either side of a pole. They are fitted at each corner to transistor runs of the chain of blocks: trip points at the ripple's two supply levels (vdd +/- 50 mV) and the answer of X to the supply against frequency. The sweep of ``make sweeps`` records both (``doc/data/sweep_ripple.csv``, CM 0 V): at tt the model shifts by 0.0090 and 0.0132 mV at 10 and 50 MHz in the fast range against the transistors' 0.0039 and 0.0191 mV, and by 0.0019 and 0.0004 mV in the low-power range against 0.0225 and 0.0175 mV. The static even-order term does not hold the transistors' rectification of a fast ripple, so the model's shift is 3 to 42 times too small in the low-power range.
    * - R6
      - At ss_hot, and at ff, 125 C, 1.62 V, low-power range, CM 0 V, 50 mV past the trip, a load with the fast range's output level leaves the input pair in triode, and a w = 1, l = 0.5 um load switch adds about 0.1 V in the fast range.
      - high

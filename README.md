@@ -36,7 +36,7 @@ A PMOS-input preamplifier with res_high_po loads drives a PMOS-input second stag
 
 ## Results
 
-The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 944 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in both ranges where the row asks for it.
+The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 1020 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in both ranges where the row asks for it.
 
 | Row | Limit | Result | Bench, worst case | Status |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The preamplifier, the cell and the bias block are drawn, and every row of `signo
 | Function at typical | 0 errors | 0 | function, tt | met |
 | Function | 0 errors | 0 | function, every corner | met |
 | Start-up | 0 errors | 0 | startup, every corner | met |
-| Model delay agreement | at most 15% | 3.03 to 5.64% | model, ss_cold, low-power, CM 0.3 (falling, model faster) | met |
+| Model delay agreement | at most 15% | 3.02 to 5.65% | model, ss_cold, low-power, CM 0.3 (falling, model faster) | met |
 | Systematic trip point (own row) | -1 to +1 mV | -0.14 to +0.23 mV | offset with nominal devices, ss_hot, low-power, CM 0 | met |
 | Settling after a range change (own row) | at most 2 us | 0.48 to 0.69 us | range_change, ss_hot, to the low-power range | met |
 | Share of the poly loads in the noise at 1 MHz (own row, tt) | at least 3% | 13.3 to 15.4% | noise, fast range, CM 0 | met |
@@ -117,7 +117,7 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | `make plots` | the datasheet's plots from `doc/data/` into `doc/img/` (needs matplotlib) |
 | `make pictures` | pictures of the drawn blocks into `doc/img/` (needs the klayout Python module) |
 
-`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 944 s of wall time on 8 cores.
+`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1020 s of wall time on 8 cores.
 
 narzcd has no synthesised logic: FAST is static and one inverter in the bias block decodes it. The logic checks of the specification (a self-checking bench, a reset test in Icarus, the OpenROAD flow and a logic fault) therefore have nothing to judge until a later range adds programmable hysteresis.
 

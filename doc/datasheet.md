@@ -78,7 +78,7 @@ Unless a row says otherwise, the figures come from the signoff run of signoff/na
 | Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.42 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
 | Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 126.8 / 90.7 | | uV rms | | bench noise, extracted core, estimate from .noise |
 | Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 65 | | fF | | bench model, block run, extracted core |
-| Model delay error | 10 mV overdrive | 3.03 | 4.02 | 5.64 | % | at most 15 | row model_delay, model against extracted core |
+| Model delay error | 10 mV overdrive | 3.02 | 4.03 | 5.65 | % | at most 15 | row model_delay, model against extracted core |
 | Preamplifier gain | cell and second stage as load | 4.55 | 4.68 | 6.24 | | own row, at least 4.5 | signoff/preamp.toml, row preamp_gain, extracted preamplifier, the rest schematic |
 | Preamplifier bandwidth, fast range | 3 dB | 165 | 212 | 268 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
 | Preamplifier bandwidth, low-power range | 3 dB | 79 | 99 | 125 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
@@ -120,12 +120,12 @@ Three further sweeps run on the behavioural model and are recorded by `make swee
 
 | Corner, range | Delay at 1 / 10 / 100 mV (ns) | Trip lag at 0.01 / 1 / 10 mV/ns (mV) | Ripple shift at 10 MHz, model / transistors (mV) | Ripple shift at 50 MHz, model / transistors (mV) |
 |---|---|---|---|---|
-| tt, fast | 4.40 / 3.36 / 1.77 | 0.09 / 2.77 / 19.8 | 0.0089 / 0.0039 | 0.0133 / 0.0191 |
-| tt, low-power | 23.4 / 16.3 / 12.3 | 0.35 / 12.5 / 98.3 | 0.0015 / 0.0225 | 0.0008 / 0.0175 |
-| ss_hot, fast | 5.14 / 3.88 / 1.98 | 0.10 / 3.17 / 23.5 | 0.0157 / 0.0070 | 0.0141 / 0.0161 |
-| ss_hot, low-power | 25.2 / 17.6 / 12.5 | 0.39 / 13.5 / 105.7 | 0.0039 / 0.0112 | 0.0013 / 0.0217 |
+| tt, fast | 4.40 / 3.36 / 1.77 | 0.09 / 2.77 / 19.8 | 0.0090 / 0.0039 | 0.0132 / 0.0191 |
+| tt, low-power | 23.4 / 16.3 / 12.3 | 0.36 / 12.5 / 98.3 | 0.0019 / 0.0225 | 0.0004 / 0.0175 |
+| ss_hot, fast | 5.14 / 3.88 / 1.98 | 0.10 / 3.17 / 23.5 | 0.0158 / 0.0070 | 0.0141 / 0.0161 |
+| ss_hot, low-power | 25.2 / 17.6 / 12.5 | 0.39 / 13.5 / 105.6 | 0.0034 / 0.0112 | 0.0007 / 0.0217 |
 
-The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' only in order of magnitude in the fast range and is 3 to 22 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
+The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' only in order of magnitude in the fast range and is 3 to 42 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
 
 The model's agreement with the transistors is given in the section on the behavioural model.
 
@@ -195,14 +195,14 @@ The model bench (`tools/model_bench.py`, bench model in signoff/narzcd.toml) run
 
 | Corner | Fast range (%) | Low-power range (%) |
 |---|---|---|
-| tt | 3.91 to 4.02 | 3.43 to 3.50 |
-| ss_cold | 3.93 to 4.12 | 5.52 to 5.64 |
-| ss_hot | 3.33 to 3.48 | 3.03 to 3.47 |
-| ff_cold | 4.96 to 5.07 | 5.43 to 5.61 |
+| tt | 3.92 to 4.03 | 3.41 to 3.48 |
+| ss_cold | 3.93 to 4.12 | 5.54 to 5.65 |
+| ss_hot | 3.33 to 3.48 | 3.02 to 3.46 |
+| ff_cold | 4.96 to 5.07 | 5.41 to 5.59 |
 
 These are from the signoff run of signoff/narzcd.toml in the last CI run, row model_delay, with the model fitted at each corner and compared with the extracted core, at both common modes. The specification's limit is 15%.
 
-The model's rising delay is 0.7 to 4.1% shorter than the transistors' everywhere. Its falling delay is 0.9 to 5.6% longer, except in the low-power range at ss_cold, where it is 5.5 to 5.6% shorter (17.03 against 18.04 ns at CM 0.3 V).
+The model's rising delay is 0.7 to 4.1% shorter than the transistors' everywhere. Its falling delay is 0.9 to 5.6% longer, except in the low-power range at ss_cold, where it is 5.5 to 5.7% shorter (17.02 against 18.04 ns at CM 0.3 V).
 
 ## Layout
 

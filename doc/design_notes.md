@@ -150,13 +150,13 @@ The current into X held near its rails did not fit a tanh pair with a linear out
 | 2 | zero and complex pole pair, kick of X | 20% (tt, fast range, falling; the faster preamplifier made the falling step faster still) |
 | 3 | second stage fitted near its rails, loading and capacitances fitted to each block's own steps, loading as charge | 13.3% (ff_cold, fast range, CM 0.3 V, falling, model slower), `signoff run` of `signoff/narzcd.toml` |
 | 4 | loading on the output's rate, kick of X from its upper rail fitted to a block step | 12.6% (ss_cold, fast range, falling, model faster), `signoff sim` of the model bench at ss_cold and ff_cold |
-| 5 | as 4, with a fitted share of the loading's change returned as charge | 5.64% (ss_cold, low-power range, CM 0.3 V, falling, model faster), `signoff run` of `signoff/narzcd.toml` in CI |
+| 5 | as 4, with a fitted share of the loading's change returned as charge | 5.65% (ss_cold, low-power range, CM 0.3 V, falling, model faster), `signoff run` of `signoff/narzcd.toml` in CI |
 
 ### Loading as charge or as capacitance
 With the preamplifier's loading written as a charge (loading times output), X leaving its upper rail during a falling step pushed charge back onto the output, which stalled it near 0.03 V for 0.5 ns (tt, fast range) and left the model 9 to 13% slow in the fast range's falling step. Written on the output's rate instead, with the kick of X fitted to a block run, the model was 8 to 13% fast in the same step. The block run that now fits the share of the loading's change that returns as charge moves X from its upper rail with 50 mV at the input, where the two forms differ most. The share comes out at 0.44 in the fast range and -0.56 in the low-power range at tt, where the preamplifier's loading is larger with X low than with X high.
 
 ### Waveforms at the case that binds
-The largest error of the last CI run is the falling step in the low-power range at ss_cold, CM 0.3 V, where the model decides 1.0 ns early (17.03 against 18.04 ns). The waveforms of both runs (OP - OM, X, XB, OUT) show the transistors' preamplifier overshooting to -0.100 V at OP - OM 10 ns after the step, twice its final value, while the model's reaches -0.059 V. With the smaller drive the model's X settles 0.18 V above ground instead of 0.013 V, but the output stage's nmos sinks little there, and XB rises at nearly the same rate in both. The model's inverter then switches where XB passes its DC threshold (0.67 V), while the transistors' OUT crosses half-way only when XB has reached 0.82 V, because the kit inverter's gate-drain feedback holds XB back on its 1 uA pull-up. A fit of the output stage to OUT's half-way point instead of XB's threshold crossing was tried and dropped, since it counted the inverter's delay twice in the fast range (tt, fast range, CM 0 V: 7.3% instead of 3.9%). In the rising step of the same case OP - OM agrees within 5 mV from 4 ns on, and X leads by at most 0.1 V.
+The largest error of the last CI run is the falling step in the low-power range at ss_cold, CM 0.3 V, where the model decides 1.0 ns early (17.02 against 18.04 ns). The waveforms of both runs (OP - OM, X, XB, OUT) show the transistors' preamplifier overshooting to -0.100 V at OP - OM 10 ns after the step, twice its final value, while the model's reaches -0.059 V. With the smaller drive the model's X settles 0.18 V above ground instead of 0.013 V, but the output stage's nmos sinks little there, and XB rises at nearly the same rate in both. The model's inverter then switches where XB passes its DC threshold (0.67 V), while the transistors' OUT crosses half-way only when XB has reached 0.82 V, because the kit inverter's gate-drain feedback holds XB back on its 1 uA pull-up. A fit of the output stage to OUT's half-way point instead of XB's threshold crossing was tried and dropped, since it counted the inverter's delay twice in the fast range (tt, fast range, CM 0 V: 7.3% instead of 3.9%). In the rising step of the same case OP - OM agrees within 5 mV from 4 ns on, and X leads by at most 0.1 V.
 
 ### Transient stalled on a range-dependent capacitance
 A model with `cx*ddt(V(x))`, where cx depends on the range node, made OpenVAF add one implicit equation for each such term. At rest the time step of the delay deck fell to below a femtosecond and the run never ended. Every capacitance now sits inside `ddt` as a charge. Before that was found, the internal nodes were scaled by 1 MOhm instead of 1 kOhm, which also removed 5 fs steps at rest, and the inverter's pull-up was moved from a VDD-to-OUT branch onto the OUT-to-VSS branch, which let the first nanosecond run but not the step. A 1 nS leak on X, XB and OUT, also added then, changed no delay by more than 0.003 ns once the charges sat inside `ddt` (ss_cold, ff_cold and ss_hot decks of a CI run), so it was taken out again.

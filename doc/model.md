@@ -27,7 +27,7 @@ The bench writes two decks into its run folder. `blocks.sp` holds fixtures side 
 
 ## Delay agreement
 
-The bench then runs the delay bench's stimulus (`benches/delay.ctl`, with its own trip search) on the transistors and on the model, and prints `delay_error_pct`. For each direction the error is (model delay - transistor delay) / transistor delay, and the figure is 100 times the larger absolute value of the two. A model that is too fast fails exactly as one that is too slow, and an error in the direction that is not the worst is still seen. The locked row `model_delay` holds it to 15% at every corner, both ranges and both common modes. The last CI run gave 3.03 to 5.64% (signoff run of `signoff/narzcd.toml`, extracted preamplifier, cell and bias), with the model's rising delay 0.7 to 4.1% short everywhere and its falling delay within 5.6% either way.
+The bench then runs the delay bench's stimulus (`benches/delay.ctl`, with its own trip search) on the transistors and on the model, and prints `delay_error_pct`. For each direction the error is (model delay - transistor delay) / transistor delay, and the figure is 100 times the larger absolute value of the two. A model that is too fast fails exactly as one that is too slow, and an error in the direction that is not the worst is still seen. The locked row `model_delay` holds it to 15% at every corner, both ranges and both common modes. The last CI run gave 3.02 to 5.65% (signoff run of `signoff/narzcd.toml`, extracted preamplifier, cell and bias), with the model's rising delay 0.7 to 4.1% short everywhere and its falling delay within 5.6% either way.
 
 ## Supply ripple
 
