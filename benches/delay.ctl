@@ -1,15 +1,17 @@
 * delay at 10 mV overdrive after 50 mV the other way, worst of both directions
 let half = vddv/2
 * delay limit of the range sets every time scale
-let limit = 40n - 32n*fastv
+let limit = (1 - dcmv)*(40n - 32n*fastv) + dcmv*100n
 
 * trip points, coarse then fine
 set trip_centre = 0
 set trip_span = 60m
 set trip_rate = 1e4
 .include trip.ctl
+* the fine ramp takes in the hysteresis, so that it crosses both trip points
+let fine_span = 6m + $trip_up - $trip_down
 set trip_centre = $trip_mid
-set trip_span = 6m
+set trip_span = "$&fine_span"
 set trip_rate = 1e3
 .include trip.ctl
 

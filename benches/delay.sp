@@ -7,6 +7,7 @@ vinp sp 0 pwl(0 {vcm} 1 {vcm})
 .csparam vddv={vdd}
 .csparam vcmv={vcm}
 .csparam fastv={fast}
+.csparam dcmv={dcm}
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ vcell_off xdut.pb2 vdd 0
 .csparam vddv={vdd}
 .csparam vcmv={vcm}
 .csparam fastv={fast}
+.csparam dcmv={dcm}
 
 .control
 set num_threads=1

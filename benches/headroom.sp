@@ -7,6 +7,8 @@ vinp sp 0 dc {vcm}
 .csparam vddv={vdd}
 .csparam vcmv={vcm}
 .csparam fastv={fast}
+.csparam dcmv={dcm}
+.csparam hysv={hys}
 
 .control
 set num_threads=1
@@ -39,14 +41,24 @@ foreach supply 0 50m
     let margin[7] = abs(@m.xdut.xstage2.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xstage2.xmt.msky130_fd_pr__pfet_01v8[vdsat])
     let margin[8] = abs(@m.xdut.xstage2.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let margin[9] = abs(@m.xdut.xstage2.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    * the bias legs of the range in use
-    let margin[10] = fastv*(abs(@m.xdut.xbias.xm1f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm1f.msky130_fd_pr__nfet_01v8[vdsat])) + (1 - fastv)*(abs(@m.xdut.xbias.xm1l.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm1l.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin[11] = fastv*(abs(@m.xdut.xbias.xm2f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm2f.msky130_fd_pr__nfet_01v8[vdsat])) + (1 - fastv)*(abs(@m.xdut.xbias.xm2l.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm2l.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin[12] = fastv*(abs(@m.xdut.xbias.xm3f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm3f.msky130_fd_pr__nfet_01v8[vdsat])) + (1 - fastv)*(abs(@m.xdut.xbias.xm3l.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm3l.msky130_fd_pr__nfet_01v8[vdsat]))
-    * the second stage's output side goes to a rail after a decision, so it is held only at the trip point
+    * the bias legs of the range in use; the discontinuous pb3 leg is two units in series, whose upper one is held
+    let fast_on = (1 - dcmv)*fastv
+    let low_on = (1 - dcmv)*(1 - fastv)
+    let margin[10] = fast_on*(abs(@m.xdut.xbias.xm1f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm1f.msky130_fd_pr__nfet_01v8[vdsat])) + low_on*(abs(@m.xdut.xbias.xm1l.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm1l.msky130_fd_pr__nfet_01v8[vdsat])) + dcmv*(abs(@m.xdut.xbias.xm1d.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm1d.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin[11] = fast_on*(abs(@m.xdut.xbias.xm2f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm2f.msky130_fd_pr__nfet_01v8[vdsat])) + low_on*(abs(@m.xdut.xbias.xm2l.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm2l.msky130_fd_pr__nfet_01v8[vdsat])) + dcmv
+    let margin[12] = fast_on*(abs(@m.xdut.xbias.xm3f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm3f.msky130_fd_pr__nfet_01v8[vdsat])) + low_on*(abs(@m.xdut.xbias.xm3l.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm3l.msky130_fd_pr__nfet_01v8[vdsat])) + dcmv*(abs(@m.xdut.xbias.xm3e.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xm3e.msky130_fd_pr__nfet_01v8[vdsat]))
+    * the cell carries no current in the discontinuous range
+    if dcmv gt 0.5
+      let margin[3] = 1
+      let margin[4] = 1
+      let margin[5] = 1
+      let margin[6] = 1
+    end
+    * the second stage's output side goes to a rail after a decision, so it is held only at the trip point,
+    * and not at all with hysteresis, where OUT holds either state there
     let margin[13] = abs(@m.xdut.xstage2.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let margin[14] = abs(@m.xdut.xstage2.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    if $state ne 0
+    if ($state ne 0) or (hysv gt 0)
       let margin[13] = 1
       let margin[14] = 1
     end

@@ -3,7 +3,7 @@ narzcd negative-capacitance cell, differential impedance at the preamplifier's o
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 bfast fast 0 v={fast}*v(vdd)
-xbias vdd 0 ibias fast pb1 pb2 pb3 narzcd_bias
+xbias vdd 0 ibias fast 0 pb1 pb2 pb3 narzcd_bias
 
 * outputs held at the preamplifier's rest level (0.31 to 0.46 V over the corners)
 vop op 0 dc 0.38 ac 0.5

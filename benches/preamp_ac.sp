@@ -5,6 +5,8 @@ narzcd preamplifier gain and bandwidth, with the cell and the second stage as it
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
 bfast fast 0 v={fast}*v(vdd)
+bdcm dcm 0 v={dcm}*v(vdd)
+.param dcm=0
 
 * inputs through 1 kOhm, differential ac about the common mode
 vinp sp 0 dc {vcm} ac 0.5
@@ -12,8 +14,9 @@ vinm sm 0 dc {vcm} ac 0.5 180
 rinp sp inp 1k
 rinm sm inm 1k
 
-xbias vdd 0 ibias fast pb1 pb2 pb3 narzcd_bias
-xpre vdd 0 inp inm pb1 fast op om narzcd_preamp
+xbias vdd 0 ibias fast dcm pb1 pb2 pb3 narzcd_bias
+* hysteresis code 0, with which OUT has no effect
+xpre vdd 0 inp inm pb1 fast dcm 0 0 0 op om narzcd_preamp
 xncap vdd 0 op om pb2 narzcd_ncap
 xstage2 vdd 0 op om pb3 x narzcd_stage2
 .csparam vcmv={vcm}

@@ -1,33 +1,41 @@
-* settling after a range change, both ways, at a fixed overdrive
+* settling after every change between the three ranges, at a fixed overdrive
 let half = vddv/2
 if overdrivev eq 0
   echo "error: the overdrive must not be zero"
   quit 1
 end
 
-* trip point in each range, FAST held by a flat waveform
-set trip_level = "$&half"
-let level = 0*vector(4)
-let level[2] = 1
-alter @vfast[pwl] = level
-.include trip_op.ctl
-set trip_in_low = "$trip"
-let level[1] = vddv
-let level[3] = vddv
-alter @vfast[pwl] = level
-.include trip_op.ctl
-set trip_in_fast = "$trip"
+* ranges 1 low-power, 2 fast, 3 discontinuous, as FAST and DCM levels
+set range_names = ( low fast dcm )
+set fast_levels = ( 0 1 0 )
+set dcm_levels = ( 0 0 1 )
 
-* input past the trip point of the range with less margin
-if overdrivev gt 0
-  set input = "$trip_in_low"
-  if $trip_in_fast gt $trip_in_low
-    set input = "$trip_in_fast"
+* trip point in each range, the pins held by flat waveforms
+set trip_level = "$&half"
+set trips = ( )
+foreach range 1 2 3
+  let flat_fast = 0*vector(4)
+  let flat_fast[2] = 1
+  let flat_fast[1] = $fast_levels[$range]*vddv
+  let flat_fast[3] = $fast_levels[$range]*vddv
+  let flat_dcm = 0*vector(4)
+  let flat_dcm[2] = 1
+  let flat_dcm[1] = $dcm_levels[$range]*vddv
+  let flat_dcm[3] = $dcm_levels[$range]*vddv
+  alter @vfast[pwl] = flat_fast
+  alter @vdcm[pwl] = flat_dcm
+  .include trip_op.ctl
+  set trips = ( $trips $trip )
+end
+
+* input past the trip point of the range with the least margin
+set input = $trips[1]
+foreach range 2 3
+  if (overdrivev gt 0) and ($trips[$range] gt $input)
+    set input = $trips[$range]
   end
-else
-  set input = "$trip_in_low"
-  if $trip_in_fast lt $trip_in_low
-    set input = "$trip_in_fast"
+  if (overdrivev lt 0) and ($trips[$range] lt $input)
+    set input = $trips[$range]
   end
 end
 let input = $input + overdrivev
@@ -37,127 +45,147 @@ alter vinp dc = $input
 * final bias lines of each range, and the decision that OUT must hold
 let want_high = overdrivev gt 0
 set want_high = "$&want_high"
-op
-let line1 = v(xdut.pb1)
-let line2 = v(xdut.pb2)
-let line3 = v(xdut.pb3)
-let decision = v(out)
-set pb1_fast = "$&line1"
-set pb2_fast = "$&line2"
-set pb3_fast = "$&line3"
-set out_fast = "$&decision"
-let level[1] = 0
-let level[3] = 0
-alter @vfast[pwl] = level
-op
-let line1 = v(xdut.pb1)
-let line2 = v(xdut.pb2)
-let line3 = v(xdut.pb3)
-let decision = v(out)
-set pb1_low = "$&line1"
-set pb2_low = "$&line2"
-set pb3_low = "$&line3"
-set out_low = "$&decision"
-if ($want_high gt 0) and (($out_fast lt 0.9*vddv) or ($out_low lt 0.9*vddv))
-  echo "error: OUT is not high at rest past the trip point"
-  quit 1
-end
-if ($want_high eq 0) and (($out_fast gt 0.1*vddv) or ($out_low gt 0.1*vddv))
-  echo "error: OUT is not low at rest past the trip point"
-  quit 1
+set pb1_final = ( )
+set pb2_final = ( )
+set pb3_final = ( )
+foreach range 1 2 3
+  let flat_fast = 0*vector(4)
+  let flat_fast[2] = 1
+  let flat_fast[1] = $fast_levels[$range]*vddv
+  let flat_fast[3] = $fast_levels[$range]*vddv
+  let flat_dcm = 0*vector(4)
+  let flat_dcm[2] = 1
+  let flat_dcm[1] = $dcm_levels[$range]*vddv
+  let flat_dcm[3] = $dcm_levels[$range]*vddv
+  alter @vfast[pwl] = flat_fast
+  alter @vdcm[pwl] = flat_dcm
+  op
+  let line1 = v(xdut.pb1)
+  let line2 = v(xdut.pb2)
+  let line3 = v(xdut.pb3)
+  set pb1_final = ( $pb1_final "$&line1" )
+  set pb2_final = ( $pb2_final "$&line2" )
+  set pb3_final = ( $pb3_final "$&line3" )
+  let decision = v(out)
+  if ($want_high gt 0) and (decision lt 0.9*vddv)
+    echo "error: OUT is not high at rest past the trip point in the $range_names[$range] range"
+    quit 1
+  end
+  if ($want_high eq 0) and (decision gt 0.1*vddv)
+    echo "error: OUT is not low at rest past the trip point in the $range_names[$range] range"
+    quit 1
+  end
 end
 
-* FAST up after a rest, down after a longer hold
-* each hold is twice the 2 us that the row allows, since the low-power lines creep on sub-microampere diodes
+* low-power, fast, discontinuous, low-power, discontinuous, fast, low-power: all six changes
+* each hold is twice the 2 us that the row allows, since the lines creep on sub-microampere diodes
+set sequence = ( 1 2 3 1 3 2 1 )
 set lead = 0.5u
 set hold = 4u
-let edge_fast = $lead
-let edge_low = $lead + $hold
-let stop = $lead + 2*$hold
-let wave = 0*vector(10)
-let wave[2] = edge_fast
-let wave[4] = edge_fast + 1n
-let wave[5] = vddv
-let wave[6] = edge_low
-let wave[7] = vddv
-let wave[8] = edge_low + 1n
-let wave[9] = 0
-alter @vfast[pwl] = wave
-set edge_fast = "$&edge_fast"
-set edge_low = "$&edge_low"
+let stop = $lead + 6*$hold
+let wave_fast = vector(26)
+let wave_dcm = vector(26)
+let wave_fast[0] = 0
+let wave_dcm[0] = 0
+let wave_fast[1] = 0
+let wave_dcm[1] = 0
+let point = 2
+let edge_at = $lead
+foreach k 2 3 4 5 6 7
+  let before = $k - 1
+  set from = $sequence[$&before]
+  set to = $sequence[$k]
+  let wave_fast[point] = edge_at
+  let wave_dcm[point] = edge_at
+  let wave_fast[point + 1] = $fast_levels[$from]*vddv
+  let wave_dcm[point + 1] = $dcm_levels[$from]*vddv
+  let wave_fast[point + 2] = edge_at + 1n
+  let wave_dcm[point + 2] = edge_at + 1n
+  let wave_fast[point + 3] = $fast_levels[$to]*vddv
+  let wave_dcm[point + 3] = $dcm_levels[$to]*vddv
+  let point = point + 4
+  let edge_at = edge_at + $hold
+end
+alter @vfast[pwl] = wave_fast
+alter @vdcm[pwl] = wave_dcm
 set stop = "$&stop"
 set step = 1n
 tran $step $stop 0 $step
 
-* samples out of band: at rest, after the rise of FAST, after its fall
-let edge_fast = $edge_fast
-let edge_low = $edge_low
-let stop = $stop
-let in_rest = time lt edge_fast
-let in_fast = (time ge edge_fast) * (time lt edge_low)
-let in_low = time ge edge_low
+* samples out of band: at rest before the first change, then after each change
 let band = 2m
-let bad_fast_out = $want_high*(v(out) lt 0.9*vddv) + (1 - $want_high)*(v(out) gt 0.1*vddv)
-let bad_low_out = bad_fast_out
-let bad_fast_pb1 = abs(v(xdut.pb1) - $pb1_fast) gt band
-let bad_fast_pb2 = abs(v(xdut.pb2) - $pb2_fast) gt band
-let bad_fast_pb3 = abs(v(xdut.pb3) - $pb3_fast) gt band
-let bad_low_pb1 = abs(v(xdut.pb1) - $pb1_low) gt band
-let bad_low_pb2 = abs(v(xdut.pb2) - $pb2_low) gt band
-let bad_low_pb3 = abs(v(xdut.pb3) - $pb3_low) gt band
-let rest_bad = vecmax(in_rest*(bad_low_out + bad_low_pb1 + bad_low_pb2 + bad_low_pb3))
+let bad_out = $want_high*(v(out) lt 0.9*vddv) + (1 - $want_high)*(v(out) gt 0.1*vddv)
+let rest = time lt $lead
+let rest_bad = vecmax(rest*(bad_out + (abs(v(xdut.pb1) - $pb1_final[1]) gt band) + (abs(v(xdut.pb2) - $pb2_final[1]) gt band) + (abs(v(xdut.pb3) - $pb3_final[1]) gt band)))
 if rest_bad gt 0
-  echo "error: OUT or a bias line is not settled before FAST rises"
+  echo "error: OUT or a bias line is not settled before the first change"
   quit 1
 end
 
-* last sample out of band after each edge, from the edge's 50% point
+* last sample out of band after each change, from the edge's 50% point
 * a signal out of band within 10 ns of its window's end never settled
-let mid_fast = edge_fast + 0.5n
-let mid_low = edge_low + 0.5n
-let late_fast = edge_low - 10n
-let late_low = stop - 10n
-let settle_to_fast = 0
-let settle_to_low = 0
-foreach signal out pb1 pb2 pb3
-  let last_fast = vecmax(time*in_fast*bad_fast_$signal)
-  let last_low = vecmax(time*in_low*bad_low_$signal)
-  if (last_fast ge late_fast) or (last_low ge late_low)
-    echo "error: $signal does not settle within the run after a range change"
-    quit 1
+let settle = 0
+let glitch = 0
+foreach k 2 3 4 5 6 7
+  let before = $k - 1
+  set from = $sequence[$&before]
+  set to = $sequence[$k]
+  let edge = $lead + (before - 1)*$hold
+  let window = (time ge edge) * (time lt edge + $hold)
+  let late = edge + $hold - 10n
+  let middle = edge + 0.5n
+  let bad_pb1 = abs(v(xdut.pb1) - $pb1_final[$to]) gt band
+  let bad_pb2 = abs(v(xdut.pb2) - $pb2_final[$to]) gt band
+  let bad_pb3 = abs(v(xdut.pb3) - $pb3_final[$to]) gt band
+  set change = "$range_names[$from]_to_$range_names[$to]"
+  let out_settle = 0
+  let lines_settle = 0
+  let index = 0
+  foreach signal out pb1 pb2 pb3
+    let last = vecmax(time*window*bad_$signal)
+    if last ge late
+      echo "error: $signal does not settle within the run after the change $change"
+      quit 1
+    end
+    let signal_settle = 0
+    if last gt middle
+      let signal_settle = (last - middle)*1e6
+    end
+    if index eq 0
+      let out_settle = signal_settle
+    end
+    if (index gt 0) and (signal_settle gt lines_settle)
+      let lines_settle = signal_settle
+    end
+    let index = index + 1
   end
-  let to_fast_$signal = 0
-  if last_fast gt mid_fast
-    let to_fast_$signal = (last_fast - mid_fast)*1e6
+  let change_settle = out_settle
+  if lines_settle gt change_settle
+    let change_settle = lines_settle
   end
-  let to_low_$signal = 0
-  if last_low gt mid_low
-    let to_low_$signal = (last_low - mid_low)*1e6
+  echo "out_us_$change = $&out_settle"
+  echo "lines_us_$change = $&lines_settle"
+
+  * the glitch of OUT: from its first wrong sample to its last one
+  let first_wrong = vecmin(window*bad_out*time + (1 - window*bad_out)*1)
+  let last_wrong = vecmax(time*window*bad_out)
+  let out_glitch = 0
+  if last_wrong gt 0
+    let out_glitch = (last_wrong - first_wrong)*1e9
   end
-  if to_fast_$signal gt settle_to_fast
-    let settle_to_fast = to_fast_$signal
+  echo "glitch_ns_$change = $&out_glitch"
+  echo "settle_us_$change = $&change_settle"
+  if out_glitch gt glitch
+    let glitch = out_glitch
   end
-  if to_low_$signal gt settle_to_low
-    let settle_to_low = to_low_$signal
+  if change_settle gt settle
+    let settle = change_settle
   end
 end
 
-let settle = settle_to_fast
-if settle_to_low gt settle
-  let settle = settle_to_low
+foreach range 1 2 3
+  let trip_mv = ($trips[$range] - vcmv)*1e3
+  echo "trip_mv_$range_names[$range] = $&trip_mv"
 end
-let trip_low_mv = ($trip_in_low - vcmv)*1e3
-let trip_fast_mv = ($trip_in_fast - vcmv)*1e3
-echo "out_to_fast_us = $&to_fast_out"
-echo "pb1_to_fast_us = $&to_fast_pb1"
-echo "pb2_to_fast_us = $&to_fast_pb2"
-echo "pb3_to_fast_us = $&to_fast_pb3"
-echo "out_to_low_us = $&to_low_out"
-echo "pb1_to_low_us = $&to_low_pb1"
-echo "pb2_to_low_us = $&to_low_pb2"
-echo "pb3_to_low_us = $&to_low_pb3"
-echo "trip_low_mv = $&trip_low_mv"
-echo "trip_fast_mv = $&trip_fast_mv"
-echo "settle_to_fast_us = $&settle_to_fast"
-echo "settle_to_low_us = $&settle_to_low"
+echo "glitch_ns = $&glitch"
 echo "settle_us = $&settle"

@@ -1,4 +1,4 @@
-narzcd settling after a range change, fixed overdrive, FAST switched both ways
+narzcd settling after a range change, fixed overdrive, every change between the three ranges
 .include ../spice/narzcd.spice
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -9,10 +9,11 @@ rinp sp inp 1k
 vinm sm 0 {vcm}
 rinm sm inm 1k
 
-* range pin with 1 ns edges, waveform set in the control block
+* range pins with 1 ns edges, waveforms set in the control block; no hysteresis code
 vfast fast 0 pwl(0 0 1 0)
+vdcm dcm 0 pwl(0 0 1 0)
 
-xdut vdd 0 inp inm fast ibias out narzcd
+xdut vdd 0 inp inm fast dcm 0 0 ibias out narzcd
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_4
 .csparam vddv={vdd}
 .csparam vcmv={vcm}

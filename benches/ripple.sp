@@ -18,10 +18,10 @@ set trip_span = 60m
 set trip_rate = 1e4
 .include trip.ctl
 
-* same 20 mV ramp with and without ripple, 0.1 mV a ripple period
+* same 6 mV ramp with and without ripple, 0.1 mV a ripple period
 let rate = 1e-4*ripple_frequency
 set trip_centre = $trip_mid
-set trip_span = 20m
+set trip_span = 6m
 set trip_rate = "$&rate"
 .include trip.ctl
 set quiet_up = $trip_up

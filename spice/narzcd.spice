@@ -1,6 +1,6 @@
-.subckt narzcd VDD VSS INP INM FAST IBIAS OUT
-xbias VDD VSS IBIAS FAST PB1 PB2 PB3 narzcd_bias
-xpre VDD VSS INP INM PB1 FAST OP OM narzcd_preamp
+.subckt narzcd VDD VSS INP INM FAST DCM HYS1 HYS0 IBIAS OUT
+xbias VDD VSS IBIAS FAST DCM PB1 PB2 PB3 narzcd_bias
+xpre VDD VSS INP INM PB1 FAST DCM HYS1 HYS0 OUT OP OM narzcd_preamp
 xncap VDD VSS OP OM PB2 narzcd_ncap
 xstage2 VDD VSS OP OM PB3 X narzcd_stage2
 xout VDD VSS X PB3 XB narzcd_outstage
@@ -16,4 +16,6 @@ cop OP VSS 3f
 com OM VSS 3f
 cx X VSS 2f
 cxb XB VSS 1.5f
+* OUT runs back to the hysteresis switches at the foot of the loads, about 40 um
+cout OUT VSS 4f
 .ends narzcd

@@ -69,7 +69,9 @@ def fixture(tag, keep, split_supply=False, shared=()):
     _, lines = top_netlist()
 
     def node(name):
-        if name == "VSS":
+        # the model stands for the fast and low-power ranges, with no hysteresis code,
+        # where OUT at the preamplifier's hysteresis switches has no effect
+        if name in ("VSS", "DCM", "HYS1", "HYS0") or (name == "OUT" and "xinv" not in keep):
             return "0"
         if name == "FAST":
             return "fast"
@@ -795,7 +797,7 @@ def transistor_dut(env):
 
 def model_dut(params):
     card = " ".join(f"{name}={value:.6g}" for name, value in sorted(params.items()))
-    return [".subckt narzcd VDD VSS INP INM FAST IBIAS OUT",
+    return [".subckt narzcd VDD VSS INP INM FAST DCM HYS1 HYS0 IBIAS OUT",
             "nmodel VDD VSS INP INM FAST IBIAS OUT narzcd_model",
             ".ends narzcd",
             f".model narzcd_model narzcd_va {card}"]
