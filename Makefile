@@ -60,7 +60,7 @@ FORCE:
 CURVES := build/curves
 
 # datasheet curves at tt, recorded in doc/data: offset of every mismatch sample,
-# then the preamplifier's gain and output impedance with nominal devices
+# then the preamplifier's gain, output impedance and the trip points of each hysteresis code with nominal devices
 curves: layout
 	$(SIGNOFF) sim signoff/narzcd.toml offset --corner tt --samples 40 --at fast=0,1 --at vcm=0.0,0.3 --out $(CURVES)/offset
 	$(PYTHON) tools/curves.py offset $(CURVES)/offset --config signoff/narzcd.toml --fast 0,1 --vcm 0.0,0.3 \
@@ -71,6 +71,9 @@ curves: layout
 	$(SIGNOFF) sim signoff/narzcd.toml zout --corner tt --samples 0 --at fast=0,1 --at vcm=0.0 --out $(CURVES)/zout
 	$(PYTHON) tools/curves.py zout_real $(CURVES)/zout --config signoff/narzcd.toml --fast 0,1 --vcm 0.0 \
 		--csv doc/data/zout_real_tt.csv
+	$(SIGNOFF) sim signoff/narzcd.toml hysteresis --corner tt --at dcm=1 --at fast=0 --at vcm=0.0,0.3 --out $(CURVES)/hysteresis
+	$(PYTHON) tools/curves.py hysteresis $(CURVES)/hysteresis --config signoff/narzcd.toml --fast 0 --vcm 0.0,0.3 \
+		--csv doc/data/hysteresis_tt.csv
 
 plots:
 	$(PYTHON) tools/plots.py doc/data/*.csv --out doc/img

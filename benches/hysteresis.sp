@@ -41,8 +41,10 @@ end
 
 let hyst = ($ups[1] - $downs[1])*1e3
 let rise = $ups[1]*1e3
+let fall = $downs[1]*1e3
 echo "kelvin = $kelvin"
 echo "trip_rise_mv_0 = $&rise"
+echo "trip_fall_mv_0 = $&fall"
 echo "hyst_mv_0 = $&hyst"
 foreach code 1 2 3
   let position = $code + 1

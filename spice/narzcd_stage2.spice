@@ -9,7 +9,7 @@ XMT tail PB3 VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=34.8 pd=
 * about 0.17 V, which keeps the diode-side device saturated when it carries the whole tail.
 * l = 0.5 rather than 0.35 raises the lvt threshold by about 0.1 V, for that device 50 mV
 * before the trip with OP at its lowest (discontinuous range at ff_hot, fast range at
-* ss_hot_low); it costs 0.75 ns of fast delay at tt and leaves the tail 100 mV at ss_cold.
+* ss_hot_low); it costs 0.75 ns of fast delay at tt and leaves the tail 145 mV of margin at ss_cold.
 XMP1 mirror OP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMP2 X OM tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 

@@ -257,3 +257,90 @@ def test_summary_of_other_samples_fails(tmp_path):
     given["offset_tt_summary"].columns["samples"] = np.array([3.0, 4.0])
     with pytest.raises(ValueError, match="sample count of fast 1, vcm 0 does not match"):
         plots.draw(given, tmp_path)
+
+
+# hysteresis runs
+
+def hysteresis_runs(folder, trips, kelvin=300.0, corner="tt"):
+    """A signoff sim output folder of the hysteresis bench; trips maps vcm to four (rise, fall) pairs in mV."""
+    for vcm, pairs in trips.items():
+        run = folder / "spec" / "hysteresis" / f"{corner}_dcm_1.0_fast_0.0_vcm_{vcm}"
+        run.mkdir(parents=True)
+        shutil.copy(TEMPLATE / "run.sp", run)
+        shutil.copy(TEMPLATE / "cells.spice", run)
+        lines = [f"kelvin = {kelvin}"]
+        for code, (rise, fall) in enumerate(pairs):
+            lines += [f"trip_rise_mv_{code} = {rise}", f"trip_fall_mv_{code} = {fall}",
+                      f"hyst_mv_{code} = {rise - fall}"]
+        (run / "run.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+TRIPS = {"0.0": [(0.2, 0.0), (0.25, -4.75), (0.15, -9.85), (0.3, -16.7)],
+         "0.3": [(-0.1, -0.3), (-0.1, -5.3), (-0.05, -10.4), (-0.2, -17.5)]}
+
+
+def test_hysteresis_known_answer(tmp_path):
+    rows, comment = curves.collect_hysteresis(hysteresis_runs(tmp_path, TRIPS, kelvin=398.15),
+                                              "signoff/narzcd.toml", [0.0, 0.3])
+    assert [(vcm, code) for vcm, code, *_ in rows] == [(vcm, str(code)) for vcm in ("0.0", "0.3") for code in range(4)]
+    vcm, code, rise, fall, hyst, nominal = rows[3]
+    assert (rise, fall) == (0.3, -16.7)
+    assert hyst == pytest.approx(17.0)
+    assert nominal == pytest.approx(17 * 398.15 / 300)
+    assert rows[5][4] == pytest.approx(5.2)
+    assert rows[5][5] == pytest.approx(5 * 398.15 / 300)
+    assert rows[0][5] == 0.0
+    assert "bench hysteresis" in comment and "discontinuous range" in comment
+
+
+def test_hysteresis_missing_figure_fails(tmp_path):
+    folder = hysteresis_runs(tmp_path, TRIPS)
+    log = folder / "spec" / "hysteresis" / "tt_dcm_1.0_fast_0.0_vcm_0.3" / "run.log"
+    log.write_text(log.read_text().replace("trip_fall_mv_2", "trip_fall_mv_x"))
+    with pytest.raises(ValueError, match="trip_fall_mv_2 missing"):
+        curves.collect_hysteresis(folder, "signoff/narzcd.toml", [0.0, 0.3])
+
+
+def test_hysteresis_garbled_figure_fails(tmp_path):
+    folder = hysteresis_runs(tmp_path, TRIPS)
+    log = folder / "spec" / "hysteresis" / "tt_dcm_1.0_fast_0.0_vcm_0.0" / "run.log"
+    log.write_text(log.read_text().replace("kelvin = 300.0", "kelvin = 3oo"))
+    with pytest.raises(ValueError, match="unreadable figure"):
+        curves.collect_hysteresis(folder, "signoff/narzcd.toml", [0.0, 0.3])
+
+
+def test_hysteresis_that_disagrees_with_its_trip_points_fails(tmp_path):
+    folder = hysteresis_runs(tmp_path, TRIPS)
+    log = folder / "spec" / "hysteresis" / "tt_dcm_1.0_fast_0.0_vcm_0.0" / "run.log"
+    log.write_text(log.read_text().replace("trip_fall_mv_1 = -4.75", "trip_fall_mv_1 = 4.75"))
+    with pytest.raises(ValueError, match="code 1 trip points"):
+        curves.collect_hysteresis(folder, "signoff/narzcd.toml", [0.0, 0.3])
+
+
+def test_hysteresis_outside_the_discontinuous_range_fails(tmp_path):
+    folder = hysteresis_runs(tmp_path, TRIPS)
+    (folder / "spec" / "hysteresis" / "tt_fast_0.0_vcm_0.0").mkdir()
+    with pytest.raises(ValueError, match="not a discontinuous-range run"):
+        curves.collect_hysteresis(folder, "signoff/narzcd.toml", [0.0, 0.3])
+
+
+def test_hysteresis_missing_common_mode_fails(tmp_path):
+    folder = hysteresis_runs(tmp_path, {"0.0": TRIPS["0.0"]})
+    with pytest.raises(ValueError, match="expected"):
+        curves.collect_hysteresis(folder, "signoff/narzcd.toml", [0.0, 0.3])
+
+
+def test_hysteresis_plot(tmp_path):
+    rows, comment = curves.collect_hysteresis(hysteresis_runs(tmp_path / "runs", TRIPS),
+                                              "signoff/narzcd.toml", [0.0, 0.3])
+    path = tmp_path / "hysteresis_tt.csv"
+    curves.write_csv(path, ["vcm_v", "code", "rise_mv", "fall_mv", "hyst_mv", "nominal_mv"], comment, rows)
+    written = plots.draw({"hysteresis_tt": plots.read_table(path)}, tmp_path)
+    assert [item.name for item in written] == ["hysteresis_tt.png"]
+    assert matplotlib.image.imread(written[0]).shape[:2] == (400, 640)
+
+    table = plots.read_table(path)
+    table.columns["code"] = np.where(table.columns["code"] == 3, 2, table.columns["code"])
+    with pytest.raises(ValueError, match="does not hold codes 0 to 3"):
+        plots.draw({"hysteresis_tt": table}, tmp_path)

@@ -12,6 +12,7 @@ import numpy as np
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_fast_(?P<fast>[0-9.]+)_vcm_(?P<vcm>-?[0-9.]+)"
                         r"(?:_sample_(?P<sample>\d+))?$")
+HYSTERESIS_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_dcm_1(?:\.0)?_fast_(?P<fast>[0-9.]+)_vcm_(?P<vcm>-?[0-9.]+)$")
 CORNER_LINE = re.compile(r"^\* run at (?P<corner>[a-z0-9_]+), (?P<conditions>.+)$")
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by")
 
@@ -21,6 +22,9 @@ EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by")
 # Chi-Square Distribution, lower tail)
 OFFSET_SAMPLES = 40
 CHI_SQUARE_LOWER_5 = 25.695
+
+# nominal hysteresis of codes 0 to 3 at 300 K, in mV, scaled by T/300 K
+HYSTERESIS_NOMINAL_MV = (0.0, 5.0, 10.0, 17.0)
 
 FREQUENCY_FIRST_HZ = 1e3
 FREQUENCY_LAST_HZ = 10e9
@@ -229,13 +233,45 @@ def collect_curve(folder, config, curve, fast_values, vcm_values):
     return rows, comment
 
 
+def collect_hysteresis(folder, config, vcm_values):
+    """Rising and falling trip points of every code, one run a common mode."""
+    bench_folder = pathlib.Path(folder) / "spec" / "hysteresis"
+    if not bench_folder.is_dir():
+        raise ValueError(f"{bench_folder}: no runs of bench hysteresis")
+    runs = []
+    for path in sorted(bench_folder.iterdir()):
+        match = HYSTERESIS_FOLDER.match(path.name) if path.is_dir() else None
+        if path.is_dir() and not match:
+            raise ValueError(f"{path}: not a discontinuous-range run with its corner, fast and vcm")
+        if match:
+            runs.append(Run(path, match.group("corner"), float(match.group("fast")), float(match.group("vcm")), None))
+    if sorted(run.vcm for run in runs) != sorted(vcm_values):
+        raise ValueError(f"runs at vcm {sorted(run.vcm for run in runs)}, expected {sorted(vcm_values)}")
+    rows = []
+    for run in sorted(runs, key=lambda run: run.vcm):
+        log = run.folder / "run.log"
+        figures = read_figures(log.read_text())
+        for code, nominal in enumerate(HYSTERESIS_NOMINAL_MV):
+            names = [f"trip_rise_mv_{code}", f"trip_fall_mv_{code}", f"hyst_mv_{code}", "kelvin"]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise ValueError(f"{log}: {', '.join(missing)} missing, so the run failed")
+            rise, fall, printed, kelvin = (figures[name] for name in names)
+            if not math.isclose(rise - fall, printed, abs_tol=1e-3):
+                raise ValueError(f"{log}: code {code} trip points {rise:g} and {fall:g} mV differ from "
+                                 f"the printed hysteresis {printed:g} mV")
+            rows.append((f"{run.vcm:.1f}", str(code), rise, fall, rise - fall, nominal * kelvin / 300))
+    comment = describe(config, "hysteresis", runs, "discontinuous range, nominal devices")
+    return rows, comment
+
+
 def values_of(text):
     return [float(value) for value in text.split(",")]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("curve", choices=["offset", *CURVES])
+    parser.add_argument("curve", choices=["offset", "hysteresis", *CURVES])
     parser.add_argument("folder", help="output folder of signoff sim")
     parser.add_argument("--config", required=True, help="configuration that the runs came from")
     parser.add_argument("--fast", type=values_of, required=True, help="values of fast, with commas")
@@ -255,6 +291,10 @@ def main(argv=None):
             for fast, vcm, count, mean, sigma, upper in summary:
                 print(f"offset fast={fast} vcm={vcm}: mean {mean:.3f} mV, sigma {sigma:.3f} mV, "
                       f"95% bound {upper:.3f} mV ({count} samples)")
+        elif args.curve == "hysteresis":
+            rows, comment = collect_hysteresis(args.folder, args.config, args.vcm)
+            write_csv(args.csv, ["vcm_v", "code", "rise_mv", "fall_mv", "hyst_mv", "nominal_mv"], comment, rows)
+            print(f"hysteresis: {len(rows)} codes into {args.csv}")
         else:
             curve = CURVES[args.curve]
             rows, comment = collect_curve(args.folder, args.config, curve, args.fast, args.vcm)

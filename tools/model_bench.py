@@ -852,6 +852,8 @@ def main():
     parser.add_argument("--waves", action="store_true", help="write the delay runs' waveforms")
     args = parser.parse_args()
     env = environment()
+    if float(os.environ.get("SIGNOFF_DCM", "0")) > 0.5:
+        raise SystemExit("error: the model has no discontinuous range yet; it comes with the drawn second stage")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     osdi = ROOT / "build/model/narzcd.osdi"
     if not osdi.exists():

@@ -24,7 +24,7 @@ RANGES = {1.0: "fast range", 0.0: "low-power range"}
 # and the transistors' ripple shift is blank at the frequencies where they did not run
 TEXT_COLUMNS = ("corner", "failure")
 BLANK_COLUMNS = ("transistor_shift_mv",)
-KEY_COLUMNS = ("fast", "vcm_v", "sample", "frequency_hz", "overdrive_mv", "slope_mv_per_ns")
+KEY_COLUMNS = ("fast", "vcm_v", "sample", "code", "frequency_hz", "overdrive_mv", "slope_mv_per_ns")
 
 
 @dataclass
@@ -141,6 +141,31 @@ def offset_histogram(samples, summary):
         axis.set_xlabel("offset (mV)", fontsize=8)
     for row in axes:
         row[0].set_ylabel("samples", fontsize=8)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return fig
+
+
+@figure("hysteresis_tt")
+def hysteresis_codes(table):
+    code = table.column("code")
+    fig, axes = new_figure("Trip points against the hysteresis code at tt, discontinuous range", table.comment)
+    axis = axes[0][0]
+    for (vcm,), mask in table.groups("vcm_v").items():
+        if sorted(code[mask]) != [0, 1, 2, 3]:
+            raise ValueError(f"{table.path}: CM {vcm:.1f} V does not hold codes 0 to 3 once each")
+        codes = code[mask]
+        rise, fall = table.column("rise_mv")[mask], table.column("fall_mv")[mask]
+        target = rise[codes == 0][0] - table.column("nominal_mv")[mask]
+        line, = axis.plot(codes, rise, marker="^", label=f"rising, CM {vcm:.1f} V")
+        axis.plot(codes, fall, marker="v", color=line.get_color(), linestyle="--", label=f"falling, CM {vcm:.1f} V")
+        axis.plot(codes, target, marker="x", color=line.get_color(), linestyle="none",
+                  label=f"nominal falling, CM {vcm:.1f} V")
+    axis.set_xticks([0, 1, 2, 3])
+    axis.set_xlabel("code (HYS1, HYS0)", fontsize=8)
+    axis.set_ylabel("trip point, INP minus INM (mV)", fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=7)
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     return fig
 
