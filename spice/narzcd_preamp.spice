@@ -1,14 +1,14 @@
 .subckt narzcd_preamp VDD VSS INP INM PB1 FAST DCM HYS1 HYS0 OUT OP OM
-* ad, as, pd and ps: diffusion strips 0.29 um long at the ends and 0.28 um
-* between fingers, each terminal taking the area and full perimeter of its strips
+* ad, as, pd and ps: diffusion strips 0.29 um long, each terminal taking the area
+* and full perimeter of its strips; the pair and the tail are two rows as drawn
 
 * tail, 60 uA fast, 24 uA low-power, 8 uA discontinuous
-XMT CS PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=16.8 as=19.8 pd=123.36 ps=143.96
+XMT CS PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=23.2 pd=123.48 ps=164.64
 
 * input pair, n-well on the common source
 * 18 um2 a side (2 mV sigma for the pair), 10 um fingers keep vsg up at ff_hot
-XM1 OM INP CS CS sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=6 ad=8.4 as=11.4 pd=61.68 ps=82.28
-XM2 OP INM CS CS sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=6 ad=8.4 as=11.4 pd=61.68 ps=82.28
+XM1 OM INP CS CS sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=6 ad=11.6 as=17.4 pd=82.32 ps=123.48
+XM2 OP INM CS CS sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=6 ad=11.6 as=17.4 pd=82.32 ps=123.48
 
 * loads a side: five wide units above the first tap, eight more above the second,
 * then seven narrow units of 2.6 times the resistance each (about 62 kOhm in all at tt)
