@@ -5,6 +5,7 @@ set tail_nf 12
 set pair_w 10
 set pair_l 0.3
 set pair_nf 6
+set pair_drain_metal 20
 set load_w 1.41
 set load_l 7.6
 set load_units 13
@@ -173,13 +174,13 @@ box values 0 0 0 0
 set placed {}
 
 # input pair
-# Two rows of single fingers, A B B A A B over B A A B B A (A is XM1), with a
-# dummy finger at each end of a row. In one diffusion the order A B B A A B B
-# A A B B A puts four of the seven drain strips and both dummies on OM; two
-# rows give each output four drain strips and two dummies, and the centroids
-# still coincide in both axes.
-set rows {{d A B B A A B d} {d B A A B B A d}}
-set fingers [expr {$pair_nf + 2}]
+# Two rows of single fingers, A B B A A B over B A A B B A (A is XM1), so that
+# the centroids coincide in both axes. The rows have no dummy fingers. A dummy
+# beside an end drain can only be tied to that output, which put a dead finger's
+# diffusion on OP and OM and doubled their junction capacitance. Without them
+# each device still has two of the four end fingers.
+set rows {{A B B A A B} {B A A B B A}}
+set fingers $pair_nf
 set pair_fingers {}
 foreach order $rows {
     check {if {[llength $order] != $fingers} {error "a pair row needs $fingers fingers"}}
@@ -209,8 +210,10 @@ set tail [make sky130_fd_pr__pfet_01v8 w $tail_w l $tail_l nf $half_nf \
     guard 1 viagl 100 viagr 100]
 place XMTL $tail -$tail_x $tail_y
 place XMTR $tail $tail_x $tail_y
+# Metal 1 covers only the middle 2 um of each pair drain strip, because a full
+# strip beside the common-source strips added about 5 fF to OP and OM.
 place XPAIR [make sky130_fd_pr__pfet_01v8 w $pair_w l $pair_l nf $fingers m 2 \
-    guard 1 viagl 100 viagr 100] 0 $pair_y
+    guard 1 viagl 100 viagr 100 viadrn $pair_drain_metal] 0 $pair_y
 place XLOAD [make sky130_fd_pr__res_high_po_1p41 w $load_w l $load_l \
     nx [expr {2 * $load_units + 2}] guard 1 viagb 100] 0 0
 place XNARROW [make sky130_fd_pr__res_high_po_0p69 w $narrow_w l $narrow_l \
@@ -248,13 +251,14 @@ rect metal1 [expr {-($tail_x - $edge) - 0.115}] [expr {$pb1_y - 0.115}] \
     [expr {$tail_x - $edge + 0.115}] [expr {$pb1_y + 0.115}]
 
 # pair rows: a strip between fingers of one device is its drain, a strip
-# between the two devices the common source, and a dummy takes the drain
-# of its neighbour on both its strips and its gate, so that LVS drops it as shorted
+# between the two devices the common source, and an end strip the drain of
+# its finger
 set ring $pair_ring
 set gate_y [expr {$pair_w / 2.0 + 0.32}]
 set om_x [expr {($load_units - 0.5) * $load_pitch}]
 set op_x [expr {-$om_x}]
 set jog_x [expr {$pair_ring + 0.265 + 0.75}]
+set out_dy 0.8
 array set drain {A OM B OP}
 proc pair_x {k} {
     global fingers pair_pitch
@@ -268,22 +272,18 @@ foreach order $rows side {1 -1} {
     for {set k 1} {$k < $fingers} {incr k} {
         set left [lindex $order [expr {$k - 1}]]
         set right [lindex $order $k]
-        if {$left eq "d"} {set left $right}
-        if {$right eq "d"} {set right $left}
         lappend nets [expr {$left eq $right ? $drain($left) : "CS"}]
     }
-    set nets [list [lindex $nets 0] {*}$nets [lindex $nets end]]
+    set nets [list $drain([lindex $order 0]) {*}$nets $drain([lindex $order end])]
     for {set k 0} {$k < $fingers} {incr k} {
         set letter [lindex $order $k]
         set pair [lsort [lrange $nets $k [expr {$k + 1}]]]
-        if {$letter ne "d"} {
-            check {
-                if {$pair ne [list CS $drain($letter)]} {
-                    error "pair finger $k of row $order has strips $pair"
-                }
+        check {
+            if {$pair ne [list CS $drain($letter)]} {
+                error "pair finger $k of row $order has strips $pair"
             }
-            lappend pair_fingers $letter [pair_x [expr {$k + 0.5}]] $row_y
         }
+        lappend pair_fingers $letter [pair_x [expr {$k + 0.5}]] $row_y
     }
 
     # straps: common source above and below the middle, OM and OP beside it;
@@ -301,13 +301,13 @@ foreach order $rows side {1 -1} {
         if {$net eq "CS"} {
             foreach y [list [expr {$row_y + $cs_offset}] [expr {$row_y - $cs_offset}]] {via1 $x $y}
         } else {
-            via1 $x [expr {$row_y + ($net eq "OM" ? 0.4 : -0.4)}]
+            via1 $x [expr {$row_y + ($net eq "OM" ? $out_dy : -$out_dy)}]
             dict lappend spans $net $x
         }
     }
     set reach [expr {$side > 0 ? $jog_x : $om_x}]
-    strap metal2 [tcl::mathfunc::min {*}[dict get $spans OM]] $reach [expr {$row_y + 0.4}]
-    strap metal2 -$reach [tcl::mathfunc::max {*}[dict get $spans OP]] [expr {$row_y - 0.4}]
+    strap metal2 [tcl::mathfunc::min {*}[dict get $spans OM]] $reach [expr {$row_y + $out_dy}]
+    strap metal2 -$reach [tcl::mathfunc::max {*}[dict get $spans OP]] [expr {$row_y - $out_dy}]
 
     # gates: A on the pads between the rows, B on the outer pads
     foreach top {1 -1} {
@@ -316,18 +316,14 @@ foreach order $rows side {1 -1} {
             set x [pair_x [expr {$k + 0.5}]]
             rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
             set letter [lindex $order $k]
-            if {$letter eq "d"} {
-                set end [expr {$x > 0 ? [pair_x $fingers] : [pair_x 0]}]
-                rect locali [expr {$end + ($x > 0 ? 0.085 : -0.085)}] \
-                    [expr {$y - $top * 0.42}] $x [expr {$y + $top * 0.085}]
-            } elseif {($letter eq "A") == ($top == -$side)} {
+            if {($letter eq "A") == ($top == -$side)} {
                 via1 $x $y
                 lappend [expr {$letter eq "A" ? "inp" : "inm"}] $x $y
             }
         }
     }
 }
-foreach net {OM OP} sign {1 -1} dy {0.4 -0.4} {
+foreach net {OM OP} sign {1 -1} dy [list $out_dy -$out_dy] {
     set x [expr {$sign * $jog_x}]
     set high [expr {$pair_y + $pair_row + $dy}]
     set low [expr {$pair_y - $pair_row + $dy}]
@@ -426,7 +422,7 @@ foreach position [list -1 $count] {
 check {match "wide loads" [concat {*}[lmap x $wide_p {list $x 0}]] \
     [concat {*}[lmap x $wide_m {list $x 0}]] [expr {$load_pitch / $load_units}]}
 
-foreach x [list $op_x $om_x] dy {-0.4 0.4} {
+foreach x [list $op_x $om_x] dy [list -$out_dy $out_dy] {
     via1 $x $head_y
     wire metal2 $x $head_y [expr {$pair_y - $pair_row + $dy}]
 }
