@@ -60,12 +60,12 @@ FORCE:
 CURVES := build/curves
 
 # datasheet curves at tt, recorded in doc/data: offset of every mismatch sample,
-# then the preamplifier's gain, output impedance and the trip points of each hysteresis code with nominal devices
+# then the preamplifier's gain (fast and low-power), output impedance and the trip points of each hysteresis code with nominal devices
 curves: layout
 	$(SIGNOFF) sim signoff/narzcd.toml offset --corner tt --samples 40 --at fast=0,1 --at vcm=0.0,0.3 --out $(CURVES)/offset
 	$(PYTHON) tools/curves.py offset $(CURVES)/offset --config signoff/narzcd.toml --fast 0,1 --vcm 0.0,0.3 \
 		--csv doc/data/offset_tt.csv --summary doc/data/offset_tt_summary.csv
-	$(SIGNOFF) sim signoff/preamp.toml preamp_ac --corner tt --at fast=0,1 --at vcm=0.0 --out $(CURVES)/preamp_ac
+	$(SIGNOFF) sim signoff/preamp.toml preamp_ac --corner tt --at fast=0,1 --at dcm=0 --at vcm=0.0 --out $(CURVES)/preamp_ac
 	$(PYTHON) tools/curves.py preamp_gain $(CURVES)/preamp_ac --config signoff/preamp.toml --fast 0,1 --vcm 0.0 \
 		--csv doc/data/preamp_gain_tt.csv
 	$(SIGNOFF) sim signoff/narzcd.toml zout --corner tt --samples 0 --at fast=0,1 --at vcm=0.0 --out $(CURVES)/zout
@@ -87,7 +87,7 @@ SWEEP_RUNS := --corner tt,ss_hot --at fast=0,1 --at vcm=0.0
 # with the extracted transistors' ripple shift at 10 and 50 MHz beside it
 sweeps: layout model
 	$(SIGNOFF) sim signoff/narzcd.toml sweeps $(SWEEP_RUNS) --out $(SWEEPS)/model
-	$(SIGNOFF) sim signoff/narzcd.toml ripple $(SWEEP_RUNS) --at fripple=10e6,50e6 --out $(SWEEPS)/ripple
+	$(SIGNOFF) sim signoff/narzcd.toml ripple $(SWEEP_RUNS) --at dcm=0 --at fripple=10e6,50e6 --out $(SWEEPS)/ripple
 	$(PYTHON) tools/model_sweeps.py collect $(SWEEPS)/model $(SWEEPS)/ripple --config signoff/narzcd.toml \
 		--corners tt,ss_hot --fast 0,1 --vcm 0.0 --fripple 10e6,50e6 --out doc/data
 	$(PYTHON) tools/plots.py doc/data/sweep_*.csv --out doc/img

@@ -344,3 +344,14 @@ def test_hysteresis_plot(tmp_path):
     table.columns["code"] = np.where(table.columns["code"] == 3, 2, table.columns["code"])
     with pytest.raises(ValueError, match="does not hold codes 0 to 3"):
         plots.draw({"hysteresis_tt": table}, tmp_path)
+
+
+def test_offset_leaves_out_the_discontinuous_range(tmp_path):
+    folder = offset_runs(tmp_path, GROUPS)
+    for sample in range(1, 41):
+        run = folder / "spec" / "offset" / f"tt_dcm_1_fast_0.0_vcm_0.0_sample_{sample}"
+        shutil.copytree(folder / "spec" / "offset" / f"tt_fast_0.0_vcm_0.0_sample_{sample}", run)
+        (run / "run.log").write_text("offset_mv = 9.0\n")
+    samples, summary, _ = curves.collect_offset(folder, "signoff/narzcd.toml", [0.0, 1.0], [0.0, 0.3])
+    assert len(samples) == 160
+    assert all(value != 9.0 for *_, value in samples)

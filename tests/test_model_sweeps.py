@@ -338,3 +338,16 @@ def test_blank_figure_only_where_a_failure_is_named(tmp_path):
     short = write_lines(tmp_path / "short.csv", [header, "# by hand", "tt,1,0.0,1,1,2"])
     with pytest.raises(ValueError, match="short.csv:3: unreadable row"):
         plots.read_table(short)
+
+
+def test_collect_leaves_out_the_discontinuous_range(tmp_path):
+    model, ripple = folders(tmp_path)
+    source = ripple / "spec" / "ripple" / "tt_fast_1.0_fripple_10000000.0_vcm_0.0"
+    shutil.copytree(source, ripple / "spec" / "ripple" / "tt_dcm_1_fast_0.0_fripple_10000000.0_vcm_0.0")
+    for path in (ripple / "spec" / "ripple").iterdir():
+        if "_dcm_" not in path.name:
+            path.rename(path.with_name(path.name.replace("_fast_", "_dcm_0_fast_")))
+    rows = collect(model, ripple)["sweep_ripple.csv"][2]
+    by_frequency = {row[3]: row for row in rows if row[:2] == ["tt", "1"]}
+    assert by_frequency["1e+07"][4:] == ["6", "0.021", ""]
+    assert len([row for row in rows if row[5]]) == 8

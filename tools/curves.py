@@ -10,8 +10,8 @@ from dataclasses import dataclass
 import numpy as np
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_fast_(?P<fast>[0-9.]+)_vcm_(?P<vcm>-?[0-9.]+)"
-                        r"(?:_sample_(?P<sample>\d+))?$")
+RUN_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_dcm_(?P<dcm>[0-9.]+))?_fast_(?P<fast>[0-9.]+)"
+                        r"_vcm_(?P<vcm>-?[0-9.]+)(?:_sample_(?P<sample>\d+))?$")
 HYSTERESIS_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_dcm_1(?:\.0)?_fast_(?P<fast>[0-9.]+)_vcm_(?P<vcm>-?[0-9.]+)$")
 CORNER_LINE = re.compile(r"^\* run at (?P<corner>[a-z0-9_]+), (?P<conditions>.+)$")
 EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by")
@@ -89,6 +89,9 @@ def bench_runs(folder, bench):
         match = RUN_FOLDER.match(path.name)
         if not match:
             raise ValueError(f"{path}: no corner, fast and vcm in the run folder's name")
+        # the discontinuous range's rows share the bench, and its runs are not the fast or low-power range's
+        if match.group("dcm") and float(match.group("dcm")) > 0.5:
+            continue
         sample = int(match.group("sample")) if match.group("sample") else None
         runs.append(Run(path, match.group("corner"), float(match.group("fast")), float(match.group("vcm")), sample))
     if not runs:

@@ -324,8 +324,8 @@ def run():
 # collection into doc/data
 
 MODEL_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_fast_(?P<fast>[0-9.]+)_vcm_(?P<vcm>-?[0-9.]+)$")
-RIPPLE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_fast_(?P<fast>[0-9.]+)_fripple_(?P<fripple>[0-9.e+]+)"
-                           r"_vcm_(?P<vcm>-?[0-9.]+)$")
+RIPPLE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_dcm_(?P<dcm>[0-9.]+))?_fast_(?P<fast>[0-9.]+)"
+                           r"_fripple_(?P<fripple>[0-9.e+]+)_vcm_(?P<vcm>-?[0-9.]+)$")
 CONDITIONS = re.compile(r"^bench sweeps at (?P<corner>[a-z0-9_]+) \((?P<conditions>[^)]+)\), fast (?P<fast>\S+), "
                         r"vcm (?P<vcm>\S+) V,")
 RUN_LINE = re.compile(r"^\* run at (?P<process>[a-z]+), (?P<conditions>.+)$")
@@ -349,6 +349,9 @@ def find_runs(folder, bench, pattern):
         match = pattern.match(path.name)
         if not match:
             raise ValueError(f"{path}: the run folder's name does not give its corner and parameters")
+        # the discontinuous range's ripple rows share the bench; the sweeps stand for the other two ranges
+        if "dcm" in pattern.groupindex and match.group("dcm") and float(match.group("dcm")) > 0.5:
+            continue
         fripple = float(match.group("fripple")) if "fripple" in pattern.groupindex else None
         runs.append(Run(path, match.group("corner"), float(match.group("fast")), float(match.group("vcm")), fripple))
     return runs
