@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had read only the specification, the locked rows and the plan. Their findings R1 to R5 were fixed in the plan. A second reading of the plan and the specification gave the cases S1 to S3. The first circuit led to a revised plan (switched preamplifier loads, an output stage biased from PB3, a lighter second stage), which a reviewer with no part in it read again and worked by hand, giving R6 to R10. T1 is a row added with the revision. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and what the circuit showed. In the column "First circuit" the figures are schematic, from ``signoff run`` on the first circuit. In the column "Revision" they come from ``signoff run`` on ``signoff/narzcd.toml`` (extracted preamplifier, cell and bias), ``signoff/schematic.toml`` (schematic) and the block configurations, as each entry says.
+The plan was reviewed before any circuit was designed, by reviewers who had read only the specification, the locked rows and the plan. Their findings R1 to R5 were fixed in the plan. A second reading of the plan and the specification gave the cases S1 to S3. The first circuit led to a revised plan (switched preamplifier loads, an output stage biased from PB3, a lighter second stage), which a reviewer with no part in it read again and worked by hand, giving R6 to R10. T1 is a row added with the revision. The third range, its hysteresis and the control block were read once more by a reviewer with no part in them, giving R11 to R15, and a review of the drawn core gave L1. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and what the circuit showed. In the column "First circuit" the figures are schematic, from ``signoff run`` on the first circuit. In the column "Revision" they come from ``signoff run`` on ``signoff/narzcd.toml`` (extracted preamplifier, cell and bias), ``signoff/schematic.toml`` (schematic) and the block configurations, as each entry says.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,56 @@ The plan was reviewed before any circuit was designed, by reviewers who had read
      - trip_systematic (extracted) and crossing_trip_systematic (schematic)
      - +3 to +8.7 mV in the low-power range.
      - -0.14 to +0.23 mV at the locked corners, extracted.
+
+Third range
+-----------
+
+The figures in the last column come from ``signoff run`` on ``signoff/narzcd.toml`` (extracted preamplifier, cell and bias, the second stage, the output stage and the kit inverter on the schematic), ``signoff/schematic.toml`` and the block configurations, as each entry says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 22 16 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Third range
+   * - R11
+     - In the discontinuous range at ss_hot, CM 0 V, 50 mV past the trip, the cell's lvt pair at about 0.2 uA a source loses about 86 mV of VSG while OP and OM still swing by about 0.29 V, so the device whose gate goes low is in triode.
+     - medium
+     - The cell is off in the discontinuous range: it has no PB2 leg there, and a PMOS on DCMB pulls PB2 to VDD. The zout rows judge the fast and low-power ranges only.
+     - headroom_dcm (schematic), delay_dcm at ss_hot, line_currents with dcm = 1
+     - Fix holds. In the discontinuous range the cell's sources carry at most 0.16 nA (line_currents of ``signoff/bias.toml``, extracted bias, ss_hot) and PB2 sits at VDD. headroom_dcm is met at all seven corners with 66.9 mV at least (ff_hot, second stage, schematic), and delay_dcm at ss_hot is at most 51.4 ns without the cell (extracted core).
+   * - R12
+     - In the discontinuous range at ss_hot and at ss, 125 C, low passives, 50 mV before the trip with OUT low, OP is at its lowest and the second stage's diode-side device carries the whole tail, so it loses 55 to 125 mV of VSD against the low-power range.
+     - medium
+     - The second-stage pair is lvt at l = 0.5 um instead of 0.35 um, which raises its threshold by about 0.1 V. The mirror and the output stage are unchanged, so the output stage still follows the mirror.
+     - headroom and headroom_dcm at ss_hot and the crossings (schematic), delay_fast
+     - Confirmed before the fix: with the pair at l = 0.35 um the diode-side device had -21 to -46 mV at ff_hot and 29 to 49 mV at ss_hot_low in the discontinuous range (headroom bench, schematic). With l = 0.5 um the least discontinuous margin is 66.9 mV (ff_hot) and the fast range at ss_hot_low keeps 86.4 mV, where it had 18.4 mV. The fast delay is 3.65 to 5.02 ns over the locked corners (delay_fast, extracted core), and the second-stage tail keeps 145 mV at ss_cold.
+   * - R13
+     - The hysteresis step is n kT/q ln(R/(R - dR)), so it drifts by +33% and -22% about tt by construction, and stacked segments do not add, which a fixed window about nominal cannot hold.
+     - medium
+     - The own row holds each code within 25% of its nominal times T/300 K, with T from the run. The segments were sized on the circuit (8.3% and 16.6% of the load), because the input pair runs in moderate inversion there.
+     - hysteresis and hysteresis_rise_shift at every corner, both common modes; function_dcm with the ringing ramp at code 2
+     - The plan's n kT/q did not hold: the pair runs in moderate inversion, and 14% and 26% segments gave 8.2, 17.8 and 28.9 mV at tt (schematic). With segments of 8.3% and 16.6% the steps are 5.05 to 5.08, 10.76 to 10.80 and 16.62 to 16.69 mV at tt, and -20.0 to +16.1% off the scaled nominal over the locked corners; the rising trip point moves by at most 0.031 mV, and function_dcm gives no error (extracted core). The ringing ramp gives one edge each way at code 0 as well, since the range does not follow 2 mV at 20 MHz.
+   * - R14
+     - About 25 always-clocked flip-flops at 50 MHz would draw about 32 uA, more than the whole discontinuous range.
+     - high
+     - The control block clocks only what must see a write or a reset, behind kit clock gates, with an own row on its idle current.
+     - the flow bench's idle_current_ua row
+     - Not built yet: the control block comes with the next part of the work, and its rows stand in ``signoff/pending``.
+   * - R15
+     - At the measured 0.138 s of wall time per core second, the planned third-range benches would take CI to about 30 minutes.
+     - medium
+     - The ripple ramps span 6 mV about the quiet trip point in every range, the third range's ripple runs at 10 MHz only and it has no zout rows.
+     - the wall time that ``.ci/run`` prints
+     - The whole CI took WALLTIME s of wall time on 8 cores in a fresh clone; ``signoff/narzcd.toml`` alone took about 17 minutes of it, of which the model bench's 16 runs are the largest part.
+   * - L1
+     - The input pair was drawn as three two-finger units a side in the order A B B A A B, whose centroids lie 0.39 um apart, although the script called it ABBA and the specification asks for a common-centroid pair.
+     - medium
+     - Two rows of single fingers, A B B A A B over B A A B B A with a dummy at each end of a row. The preamplifier's and the bias block's scripts compute the centroid of each matched group from their own placement and stop the build when they differ by more than the group's count allows.
+     - ``make layout`` (the scripts' own checks), LVS of ``signoff/preamp.toml``, the crossed-strap fault
+     - The pair's centroids coincide to the grid. The load groups, 13 and 7 units a side in one row, are 0.145 and 0.167 um apart, which is one pitch over the count, the least an odd count allows. Every bias leg lies within half a pitch over its count of the reference's centroid.
+

@@ -1,28 +1,28 @@
 # narzcd datasheet
 
-narzcd is a continuous-time comparator in SKY130 that tells the controller of a synchronous buck converter when the inductor current crosses zero, so that the low-side switch can be turned off. It senses a node held at 0 to 0.3 V and runs from a 1.62 to 1.98 V supply that it shares with switching drivers and logic. It has no clock. A static pin selects one of two ranges, a fast range for heavy load and a low-power range for light load, by switching the ratios of the bias mirror.
+narzcd is a continuous-time comparator in SKY130 that tells the controller of a synchronous buck converter when the inductor current crosses zero, so that the low-side switch can be turned off. It senses a node held at 0 to 0.3 V and runs from a 1.62 to 1.98 V supply that it shares with switching drivers and logic. It has no clock. Static pins select one of three ranges by switching the ratios of the bias mirror: a fast range for heavy load, a low-power range for light load, and a discontinuous range for a discontinuous-mode controller at the lowest current, with a one-sided hysteresis of four codes.
 
-A PMOS-input preamplifier with res_high_po loads drives a PMOS-input second stage, whose single-ended output X is squared up by an output stage and a kit inverter (`sky130_fd_sc_hd__inv_2`). A negative-capacitance cell across the preamplifier outputs OP and OM cancels part of their capacitance, which is what limits the speed of a plain two-stage comparator. The cell is a cross-coupled lvt PMOS pair with current sources from VDD and a cap_mim_m3_1 capacitor between its sources. A bias block mirrors the 10 uA reference into every branch and changes the mirror ratios with FAST. In the fast range an NMOS switch on FAST shorts the lower part of each preamplifier load, so the load grows when the tail current falls and the levels at OP and OM stay close in both ranges. The output stage is an lvt NMOS on X with a current-source pull-up biased from PB3, and it switches where the second stage balances.
+A PMOS-input preamplifier with res_high_po loads drives a PMOS-input second stage, whose single-ended output X is squared up by an output stage and a kit inverter (`sky130_fd_sc_hd__inv_2`). A negative-capacitance cell across the preamplifier outputs OP and OM cancels part of their capacitance, which is what limits the speed of a plain two-stage comparator. The cell is a cross-coupled lvt PMOS pair with current sources from VDD and a cap_mim_m3_1 capacitor between its sources. A bias block mirrors the 10 uA reference into every branch and changes the mirror ratios with FAST and DCM. The preamplifier load grows when its tail current falls: NMOS switches at two taps of each load short its lower part in the fast and low-power ranges, so the pair keeps its headroom in every range. The output stage is an lvt NMOS on X with a current-source pull-up biased from PB3, and it switches where the second stage balances. The hysteresis shortens the foot of the OM load while OUT is high, so it moves only the falling trip point.
 
 ```
-                 VDD ──────────────┬──────────────────┬──────────────────┐
-                             ┌─────┴─────┐      ┌─────┴─────┐      ┌─────┴──────┐
- INP ───────────────────────►│ preamp    │  OP  │ stage2    │  X   │ outstage   │ XB
- INM ───────────────────────►│ PMOS pair ├──┬──►│ lvt pair  ├─────►│ lvt NMOS,  ├──► inv_2 ──► OUT
- FAST ──┬───────────────────►│ 5+8 R a   ├──┼─┬►│ NMOS      │      │ PB3 pull-up│
-        │                    │ side, tap │  │ │ │ mirror    │      └─────┬──────┘
-        │                    │ switch    │  │ │OM└─────┬─────┘            │
-        │                    └─────┬─────┘ ┌┴─┴─┐      │                  │
-        │                          │       │ncap│ cross-coupled lvt pair, MIM between sources
-        │                          │       └─┬──┘      │                  │
-        │                    PB1 ──┘   PB2 ──┘   PB3 ──┴──────────────────┘
-        │            ┌──────────────────────────────────┐
- IBIAS (10 uA in) ──►│ bias: NMOS mirror legs, range     │
-        └───────────►│ switches, PMOS diodes PB1..PB3    │
-                     └──────────────────────────────────┘
+                      VDD ──────────────┬──────────────────┬──────────────────┐
+                                  ┌─────┴─────┐      ┌─────┴─────┐      ┌─────┴──────┐
+ INP ────────────────────────────►│ preamp    │  OP  │ stage2    │  X   │ outstage   │ XB
+ INM ────────────────────────────►│ PMOS pair ├──┬──►│ lvt pair  ├─────►│ lvt NMOS,  ├──► inv_2 ──┬──► OUT
+ FAST, DCM ──┬───────────────────►│ tapped R  ├──┼─┬►│ NMOS      │      │ PB3 pull-up│           │
+ HYS1, HYS0 ─┼───────────────────►│ loads     │◄─┼─┼─│ mirror    │      └─────┬──────┘           │
+             │                    └─────┬─────┘  │ │OM└─────┬─────┘            │   OUT (hysteresis)
+             │                          │      ┌─┴─┴┐       │                  │
+             │                          │      │ncap│ cross-coupled lvt pair, MIM between sources
+             │                          │      └─┬──┘       │                  │
+             │                    PB1 ──┘  PB2 ──┘    PB3 ──┴──────────────────┘
+             │            ┌──────────────────────────────────┐
+ IBIAS ──────┼───────────►│ bias: NMOS mirror legs, range     │
+             └───────────►│ switches, PMOS diodes PB1..PB3    │
+                          └──────────────────────────────────┘
 ```
 
-The preamplifier, the cell and the bias block are drawn in Magic. The second stage, the output stage and the kit inverter are schematic, with estimated wire loads. The subcircuit is `narzcd` in [spice/narzcd.spice](../spice/narzcd.spice), with the ports in the order VDD VSS INP INM FAST IBIAS OUT.
+The preamplifier, the cell and the bias block are drawn in Magic. The second stage, the output stage and the kit inverter are schematic, with estimated wire loads. The subcircuit is `narzcd` in [spice/narzcd.spice](../spice/narzcd.spice), with the ports in the order VDD VSS INP INM FAST DCM HYS1 HYS0 IBIAS OUT.
 
 ## Pins
 
@@ -32,11 +32,26 @@ The preamplifier, the cell and the bias block are drawn in Magic. The second sta
 | VSS | ground | ground and substrate | 0 V |
 | INP | analog input | sensed node (OP rises with INP) | 0 to 0.3 V common mode, source impedance 1 kOhm |
 | INM | analog input | threshold reference for INP | same common mode as INP, 1 kOhm |
-| FAST | digital input, static | range select: 1 selects the fast range, 0 the low-power range | CMOS, VSS or VDD, always driven |
+| FAST | digital input, static | with DCM low, 1 selects the fast range and 0 the low-power range | CMOS, VSS or VDD, always driven |
+| DCM | digital input, static | 1 selects the discontinuous range, whatever FAST is | CMOS, VSS or VDD, always driven |
+| HYS1, HYS0 | digital inputs, static | hysteresis code 0 to 3, which acts in the discontinuous range only | CMOS, VSS or VDD, always driven |
 | IBIAS | current input | bias reference, sunk by narzcd into an NMOS diode | 10 uA from a source tied to VDD, pin at 0.57 to 0.67 V |
-| OUT | digital output | output of the kit inverter, high while INP is above INM plus the offset | CMOS, VSS to VDD, load one `sky130_fd_sc_hd__inv_4` |
+| OUT | digital output | output of the kit inverter, high while INP is above the trip point | CMOS, VSS to VDD, load one `sky130_fd_sc_hd__inv_4` |
 
 The IBIAS pin voltage comes from the block runs of the model bench at the four corners (signoff run of signoff/narzcd.toml, bench model, extracted bias), 0.61 V at tt and 0.67 V at ss_cold.
+
+## Ranges
+
+| | Fast | Low-power | Discontinuous |
+|---|---|---|---|
+| FAST, DCM | 1, 0 | 0, 0 | either, 1 |
+| Preamplifier tail (uA) | 60 | 24 | 8 |
+| Each cell source (uA) | 5 | 1.3 | 0 (PB2 held at VDD) |
+| Second-stage tail, output pull-up (uA) | 120, 15 | 8, 1 | 4, 0.5 |
+| Preamplifier load a side (kOhm at tt) | 10 | 26 | 62 |
+| Hysteresis | none | none | code on HYS1, HYS0 |
+
+Every combination of FAST and DCM gives exactly one range. Each fast and low-power bias leg has a switch on DCMB in series with its range switch, the discontinuous legs and the second tap of each load follow DCM alone, and a PMOS pulls PB2 to VDD in the discontinuous range, where the negative-capacitance cell is off. With FAST high in the discontinuous range every DC figure is the same as with FAST low, but the first tap's series switch adds its middle node to each load and the preamplifier's bandwidth is about 15% lower (preamp_ac, extracted preamplifier), so FAST should be held low there.
 
 ## Operating conditions
 
@@ -49,44 +64,74 @@ The IBIAS pin voltage comes from the block runs of the model bench at the four c
 | Reference current into IBIAS, sourced from VDD | | 10 | | uA |
 | OUT load | | one `sky130_fd_sc_hd__inv_4` | | |
 
-Every figure below was taken with these conditions. The benches feed INP and INM through 1 kOhm with 1 ns edges, draw the 10 uA reference from the same VDD source as narzcd, drive FAST from VDD or VSS and load OUT with one `sky130_fd_sc_hd__inv_4`. Two combinations inside these conditions that the four corners leave out (ff at 125 C and 1.62 V with high passives, ss at 125 C with low passives) leave one device short of its 50 mV headroom margin. narzcd still decides correctly there, as the section on known limits describes.
+Every figure below was taken with these conditions. The benches feed INP and INM through 1 kOhm with 1 ns edges, draw the 10 uA reference from the same VDD source as narzcd, drive FAST, DCM, HYS1 and HYS0 from VDD or VSS and load OUT with one `sky130_fd_sc_hd__inv_4`. Two combinations inside these conditions that the four corners leave out (ff at 125 C and 1.62 V with high passives, ss at 125 C with low passives) leave one device short of its 50 mV headroom margin. narzcd still decides correctly there, as the section on known limits describes.
 
 ## Electrical characteristics
 
-The four corners are tt (tt, 1.80 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, high passives), ss_hot (ss, 1.62 V, 125 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives). Min and max are taken over these corners, both common modes (0 and 0.3 V) and, where the row names no range, both ranges. Typ is the worst value at tt, or the range at tt for the two-sided trip-point row. A row that the specification bounds at tt alone has no min or max.
+The four corners are tt (tt, 1.80 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, high passives), ss_hot (ss, 1.62 V, 125 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives). Min and max are taken over these corners, both common modes (0 and 0.3 V) and, where the row names no range, the fast and low-power ranges. The discontinuous range has rows of its own, at code 0 unless a row names a code. Typ is the worst value at tt, or the range at tt for the two-sided trip-point row. A row that the specification bounds at tt alone has no min or max.
 
 Unless a row says otherwise, the figures come from the signoff run of signoff/narzcd.toml, which simulates the extracted preamplifier, cell and bias (capacitance only) with the second stage, the output stage and the kit inverters as schematic. This netlist is called "extracted core" below. Sign-off labels these rows "on the schematic", because part of the circuit has no layout.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Delay, fast range | 10 mV overdrive | 2.84 | 3.29 | 3.83 | ns | at most 8, and 5 at tt (stretch) | rows delay_fast and delay_fast_typical, extracted core |
-| Delay, low-power range | 10 mV overdrive | 13.97 | 15.79 | 18.10 | ns | at most 40 | row delay_low, extracted core |
-| Supply current, fast range | 50 mV overdrive, IBIAS included | | 231.1 | | uA | at most 360 at tt | row idd_fast, extracted core |
-| Supply current, low-power range | 50 mV overdrive, IBIAS included | | 50.7 | | uA | at most 60 at tt | row idd_low, extracted core |
-| Supply current, fast range, four corners | 50 mV overdrive, operating point | 218.4 | 231.1 | 232.9 | uA | | bench model, block run, extracted core |
-| Supply current, low-power range, four corners | 50 mV overdrive, operating point | 48.3 | 50.7 | 51.0 | uA | | bench model, block run, extracted core |
-| Input offset, sigma | 40 mismatch samples, tt | | 1.95 | | mV | at most 4 | row offset_sigma, extracted core |
-| Trip point, nominal devices | mean of both ramp directions | -0.14 | -0.11 to +0.09 | +0.23 | mV | own row, -1 to +1 | row trip_systematic, extracted core |
-| Trip shift, 10 MHz supply ripple | 100 mVpp square on VDD | 0.001 | 0.023 | 0.023 | mV | at most 3 | row ripple_shift, extracted core |
-| Trip shift, 50 MHz supply ripple | 100 mVpp square on VDD | 0.015 | 0.019 | 0.022 | mV | 3 (stretch) | row ripple_shift_50mhz, extracted core |
-| Least real part of the preamplifier output impedance | 1 kHz to 10 GHz, 40 samples | 12.8 | 15.1 | 28.0 | ohm | above 0 | row zout_real, extracted core |
-| Peaking of the preamplifier gain | 40 samples | 0.60 | 0.80 | 1.14 | dB | at most 2 | row zout_peaking, extracted core |
+| Delay, fast range | 10 mV overdrive | 3.65 | 4.29 | 5.02 | ns | at most 8, and 5 at tt (stretch) | rows delay_fast and delay_fast_typical, extracted core |
+| Delay, low-power range | 10 mV overdrive | 16.18 | 18.62 | 21.49 | ns | at most 40 | row delay_low, extracted core |
+| Delay, discontinuous range | 10 mV overdrive, codes 0 and 3, each direction from its own trip point | 37.76 | 45.98 | 52.50 | ns | own row, at most 100 | row delay_dcm, extracted core |
+| Supply current, fast range | 50 mV overdrive, IBIAS included | | 230.2 | | uA | at most 360 at tt | row idd_fast, extracted core |
+| Supply current, low-power range | 50 mV overdrive, IBIAS included | | 50.6 | | uA | at most 60 at tt | row idd_low, extracted core |
+| Supply current, discontinuous range | 50 mV overdrive, IBIAS included, either FAST | | 23.7 | | uA | own row, at most 30 at tt | row idd_dcm, extracted core |
+| Supply current, fast range, four corners | 50 mV overdrive, operating point | 217.1 | 230.2 | 232.0 | uA | | bench model, block run, extracted core |
+| Supply current, low-power range, four corners | 50 mV overdrive, operating point | 48.2 | 50.6 | 50.9 | uA | | bench model, block run, extracted core |
+| Input offset, sigma | 40 mismatch samples, tt | | 2.27 | | mV | at most 4 | row offset_sigma, extracted core |
+| Input offset, sigma, discontinuous range | 40 mismatch samples, tt, code 0 | | 2.27 | | mV | own row, at most 4 | row offset_sigma_dcm, extracted core |
+| Trip point, nominal devices | mean of both ramp directions | -0.07 | -0.05 to +0.06 | +0.15 | mV | own row, -1 to +1 | row trip_systematic, extracted core |
+| Trip point, nominal devices, discontinuous range | mean of both ramp directions, code 0 | +0.01 | +0.06 | +0.20 | mV | own row, -1 to +1 | row trip_systematic_dcm, extracted core |
+| Hysteresis against its nominal times T/300 K | codes 1 to 3 | -20.0 | -2.3 to +7.9 | +16.1 | % | own row, within 25 | row hysteresis, extracted core |
+| Rising trip point against code 0 | codes 1 to 3 | -0.031 | -0.021 to -0.007 | -0.002 | mV | own row, within 1 | row hysteresis_rise_shift, extracted core |
+| Trip shift, 10 MHz supply ripple | 100 mVpp square on VDD | 0.000 | 0.005 | 0.013 | mV | at most 3 | row ripple_shift, extracted core |
+| Trip shift, 10 MHz supply ripple, discontinuous range | 100 mVpp square on VDD | 0.001 | 0.001 | 0.018 | mV | own row, at most 3 | row ripple_shift_dcm, extracted core |
+| Trip shift, 50 MHz supply ripple | 100 mVpp square on VDD | 0.003 | 0.019 | 0.029 | mV | 3 (stretch) | row ripple_shift_50mhz, extracted core |
+| Least real part of the preamplifier output impedance | 1 kHz to 10 GHz, 40 samples, fast and low-power ranges | 9.1 | 10.6 | 23.2 | ohm | above 0 | row zout_real, extracted core |
+| Peaking of the preamplifier gain | 40 samples, fast and low-power ranges | 0.10 | 0.45 | 0.70 | dB | at most 2 | row zout_peaking, extracted core |
 | Decision errors on a zero-crossing waveform | | 0 | 0 | 0 | | 0 | rows function and function_typical, extracted core |
-| Decision errors after a supply ramp | 10 us and 100 ns ramps | 0 | 0 | 0 | | 0 | row startup, extracted core |
-| Settling after a range change, to the low-power range | 10 mV overdrive either way | 0.482 | 0.597 | 0.687 | us | own row, at most 2 | row range_change, extracted core |
-| Settling after a range change, to the fast range | 10 mV overdrive either way | 0.065 | 0.088 | 0.101 | us | own row, at most 2 | row range_change, extracted core |
-| Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.42 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
-| Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 126.8 / 90.7 | | uV rms | | bench noise, extracted core, estimate from .noise |
-| Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 65 | | fF | | bench model, block run, extracted core |
-| Model delay error | 10 mV overdrive | 3.02 | 4.03 | 5.65 | % | at most 15 | row model_delay, model against extracted core |
-| Preamplifier gain | cell and second stage as load | 4.55 | 4.68 | 6.24 | | own row, at least 4.5 | signoff/preamp.toml, row preamp_gain, extracted preamplifier, the rest schematic |
-| Preamplifier bandwidth, fast range | 3 dB | 165 | 212 | 268 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
-| Preamplifier bandwidth, low-power range | 3 dB | 79 | 99 | 125 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
+| Decision errors, discontinuous range | the same waveform at code 0, and a ramp with 4 mVpp of 20 MHz ringing at code 2 | 0 | 0 | 0 | | own row, 0 | row function_dcm, extracted core |
+| Decision errors after a supply ramp | 10 us and 100 ns ramps, every range | 0 | 0 | 0 | | 0 | rows startup and startup_dcm, extracted core |
+| Settling after a change of range | 10 mV overdrive either way, the six changes | 0.058 | 1.150 | 1.268 | us | own row, at most 2 | row range_change, extracted core |
+| Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.46 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
+| Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 94.1 / 68.0 | | uV rms | | bench noise, extracted core, estimate from .noise |
+| Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 62 | | fF | | bench model, block run, extracted core |
+| Model delay error | 10 mV overdrive, fast and low-power ranges | 1.54 | 6.48 | 10.10 | % | at most 15 | row model_delay, model against extracted core |
+| Preamplifier gain | cell and second stage as load, fast and low-power ranges | 4.53 | 4.66 | 6.25 | | own row, at least 4.5 | signoff/preamp.toml, row preamp_gain, extracted preamplifier, the rest schematic |
+| Preamplifier gain, discontinuous range | second stage as load, either FAST | 3.92 | 3.92 | 5.01 | | own row, at least 4.5 (open) | signoff/preamp.toml, row preamp_gain_dcm, extracted preamplifier, the rest schematic |
+| Preamplifier bandwidth, fast range | 3 dB | 127 | 162 | 206 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
+| Preamplifier bandwidth, low-power range | 3 dB | 66 | 84 | 107 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
+| Preamplifier bandwidth, discontinuous range, FAST low | 3 dB | 14.7 | 18.9 | 24.0 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
 | Negative capacitance of the cell | 10 MHz, outputs at 0.38 V | 21.0 | 24.4 | 28.8 | fF | own row, at least 10 | signoff/ncap.toml, row cell_capacitance, extracted cell, bias schematic |
-| Largest error of the bias line currents | against their ratios | 1.7 | 3.5 | 4.1 | % | own row, at most 10 | signoff/bias.toml, row line_currents, extracted bias |
-| Least headroom, VSD minus VDSAT | at rest and 50 mV past the trip | 54.0 | | | mV | own row, at least 50 | signoff/schematic.toml, row headroom, last CI run, schematic |
+| Largest error of the bias line currents | against their ratios, three ranges | 1.7 | 3.9 | 4.4 | % | own row, at most 10 | signoff/bias.toml, row line_currents, extracted bias |
+| Least headroom, VSD minus VDSAT | at rest and 50 mV either side of the trip, fast and low-power ranges, four corners | 52.7 | | | mV | own row, at least 50 | signoff/schematic.toml, row headroom, schematic |
+| Least headroom, discontinuous range | codes 0 and 3, four corners (66.9 mV at the crossing ff_hot) | 104.8 | | | mV | own row, at least 50 | signoff/schematic.toml, row headroom_dcm, schematic |
 
-Delay runs from the 50% point of a step that starts 50 mV below the measured trip point and ends 10 mV above it to the 50% point of OUT. Both directions are run and the worse is taken. The supply current includes the 10 uA reference and is the mean over 1 us with 50 mV of static overdrive, in the worse direction. The offset is the mean of the rising and falling trip points on a slow ramp, minus INM. The ripple shift is the change of that mean under a 100 mVpp square on VDD with 1 ns edges, against a quiet supply.
+Delay runs from the 50% point of a step that starts 50 mV below the measured trip point and ends 10 mV above it to the 50% point of OUT. Both directions are run, each from its own trip point when there is hysteresis, and the worse is taken. The supply current includes the 10 uA reference and is the mean over 1 us with 50 mV of static overdrive, in the worse direction. The offset is the mean of the rising and falling trip points on a slow ramp, minus INM. The ripple shift is the change of that mean under a 100 mVpp square on VDD with 1 ns edges, against a quiet supply.
+
+## Hysteresis
+
+In the discontinuous range each code bit drives a pair of series NMOS switches, gated by OUT and by the bit, across a segment at the foot of the OM load: HYS0 shorts one narrow unit (8.3% of the load) and HYS1 the two above it (16.6%), and code 3 shorts both. The OP load carries the same switches with the code gate held off, so that OUT couples into both loads alike. While OUT is high the OM load is smaller, so the input must fall further before the pair balances again. The rising trip point, the zero-crossing decision, stays where the offset puts it at every code. The step follows temperature, and the nominal steps of 5, 10 and 17 mV hold at 300 K and scale with T/300 K.
+
+| Code | Nominal at 300 K (mV) | tt (mV) | ss_cold (mV) | ss_hot (mV) | ff_cold (mV) |
+|---|---|---|---|---|---|
+| 0 | 0 | 0.21 | 0.25 | 0.24 | 0.17 |
+| 1 | 5 | 5.05 to 5.08 | 4.20 to 4.25 | 5.48 to 5.51 | 4.20 to 4.27 |
+| 2 | 10 | 10.76 to 10.80 | 8.84 to 8.91 | 11.74 to 11.78 | 8.95 to 9.02 |
+| 3 | 17 | 16.62 to 16.69 | 13.62 to 13.73 | 18.06 to 18.12 | 13.87 to 14.01 |
+| Scale T/300 K | | 1.00 | 0.78 | 1.33 | 0.78 |
+
+The figures come from the signoff run of signoff/narzcd.toml, bench hysteresis (extracted core, both common modes). The steps track temperature less than T does, because the input pair runs in moderate inversion at 4 uA a side: against the scaled nominal they are 2 to 8% high at tt, 3 to 16% high at the cold corners and 11 to 20% low at ss_hot. Code 0 leaves about 0.2 mV between the ramp directions, which is the decision time on the bench's 1 mV/us ramp. The rising trip point moves by at most 0.031 mV with the code.
+
+![Trip points against the code at tt](img/hysteresis_tt.png)
+
+The rising and falling trip points of each code at tt, with the falling point that the nominal step gives (signoff sim run of signoff/narzcd.toml, bench hysteresis, extracted core, data in `doc/data/hysteresis_tt.csv`).
+
+In the fast and low-power ranges the hysteresis switches sit on load units that the second tap shorts, and the code has no effect.
 
 ## Curves
 
@@ -94,21 +139,21 @@ All curves are at tt, from the runs named in their captions and in the comment l
 
 ![Input offset at tt, 40 mismatch samples](img/offset_tt.png)
 
-The offset of each of the 40 mismatch samples at tt, in both ranges and at both common modes (signoff sim run of signoff/narzcd.toml, bench offset, extracted core, data in `doc/data/offset_tt.csv` and `doc/data/offset_tt_summary.csv`). The same seeds give nearly the same offsets in both ranges. The mean is +0.31 mV in the fast range and +0.51 mV in the low-power range, the sigma 1.95 and 1.91 mV, and the upper 95% bound of the sigma 2.40 and 2.36 mV. The samples lie between -5.35 and +4.62 mV.
+The offset of each of the 40 mismatch samples at tt, in the fast and low-power ranges and at both common modes (signoff sim run of signoff/narzcd.toml, bench offset, extracted core, data in `doc/data/offset_tt.csv` and `doc/data/offset_tt_summary.csv`). The same seeds give nearly the same offsets in both ranges. The mean is -0.02 mV in the fast range and +0.03 mV in the low-power range, the sigma 2.27 and 2.23 mV, and the upper 95% bound of the sigma 2.80 and 2.75 mV. The samples lie between -4.28 and +6.10 mV.
 
 ![Preamplifier gain at tt](img/preamp_gain_tt.png)
 
-The differential gain of the preamplifier with the cell and the second stage as its load, at CM 0 V with nominal devices (signoff sim run of signoff/preamp.toml, bench preamp_ac, extracted preamplifier with the cell, the second stage and the bias as schematic, data in `doc/data/preamp_gain_tt.csv`). The low-frequency gain is 4.69 (fast) and 4.79 (low-power). The cell lifts the response by about 0.5 dB just below the corner, and the 3 dB bandwidth is 212 MHz in the fast range and 99 MHz in the low-power range.
+The differential gain of the preamplifier with the cell and the second stage as its load, at CM 0 V with nominal devices (signoff sim run of signoff/preamp.toml, bench preamp_ac, extracted preamplifier with the cell, the second stage and the bias as schematic, data in `doc/data/preamp_gain_tt.csv`). The low-frequency gain is 4.67 (fast) and 4.80 (low-power), and the 3 dB bandwidth is 162 MHz in the fast range and 84 MHz in the low-power range.
 
 ![Real part of the preamplifier output impedance at tt](img/zout_real_tt.png)
 
-The real part of the differential impedance at OP and OM from 1 kHz to 10 GHz, with the second stage as load and nominal devices (signoff sim run of signoff/narzcd.toml, bench zout, extracted core, data in `doc/data/zout_real_tt.csv`). It falls from 19.7 kOhm (fast) and 47.4 kOhm (low-power) at low frequency to 15.4 and 23.5 ohm at 10 GHz, and stays positive over the whole band, which is the condition for the cell neither to latch nor to oscillate.
+The real part of the differential impedance at OP and OM from 1 kHz to 10 GHz, with the second stage as load and nominal devices (signoff sim run of signoff/narzcd.toml, bench zout, extracted core, data in `doc/data/zout_real_tt.csv`). It falls from 19.7 kOhm (fast) and 47.5 kOhm (low-power) at low frequency to 10.8 and 19.2 ohm at 10 GHz, and stays positive over the whole band, which is the condition for the cell neither to latch nor to oscillate.
 
 Three further sweeps run on the behavioural model and are recorded by `make sweeps`. Each CSV file names the runs and corners that it comes from in its comment lines.
 
 ![Delay against overdrive, model](img/sweep_delay_overdrive.png)
 
-`doc/img/sweep_delay_overdrive.png` (data in `doc/data/sweep_delay_overdrive.csv`) gives the delay against the overdrive past the trip point, in both ranges. It is the curve to use where the sense network gives an overdrive other than 10 mV.
+`doc/img/sweep_delay_overdrive.png` (data in `doc/data/sweep_delay_overdrive.csv`) gives the delay against the overdrive past the trip point, in the fast and low-power ranges. It is the curve to use where the sense network gives an overdrive other than 10 mV.
 
 ![Trip error against input slope, model](img/sweep_trip_slope.png)
 
@@ -120,12 +165,12 @@ Three further sweeps run on the behavioural model and are recorded by `make swee
 
 | Corner, range | Delay at 1 / 10 / 100 mV (ns) | Trip lag at 0.01 / 1 / 10 mV/ns (mV) | Ripple shift at 10 MHz, model / transistors (mV) | Ripple shift at 50 MHz, model / transistors (mV) |
 |---|---|---|---|---|
-| tt, fast | 4.40 / 3.36 / 1.77 | 0.09 / 2.77 / 19.8 | 0.0090 / 0.0039 | 0.0132 / 0.0191 |
-| tt, low-power | 23.4 / 16.3 / 12.3 | 0.36 / 12.5 / 98.3 | 0.0019 / 0.0225 | 0.0004 / 0.0175 |
-| ss_hot, fast | 5.14 / 3.88 / 1.98 | 0.10 / 3.17 / 23.5 | 0.0158 / 0.0070 | 0.0141 / 0.0161 |
-| ss_hot, low-power | 25.2 / 17.6 / 12.5 | 0.39 / 13.5 / 105.6 | 0.0034 / 0.0112 | 0.0007 / 0.0217 |
+| tt, fast | 6.23 / 4.31 / 2.07 | 0.09 / 3.10 / 25.5 | 0.0114 / 0.0054 | 0.0090 / 0.0121 |
+| tt, low-power | 31.9 / 18.3 / 13.1 | 0.35 / 14.0 / 107.3 | 0.0016 / 0.0018 | 0.0007 / 0.0186 |
+| ss_hot, fast | 7.19 / 4.97 / 2.34 | 0.10 / 3.68 / 30.0 | 0.0030 / 0.0082 | 0.0104 / 0.0120 |
+| ss_hot, low-power | 35.3 / 20.4 / 13.6 | 0.38 / 15.4 / 116.7 | 0.00004 / 0.0124 | 0.0005 / 0.0291 |
 
-The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' only in order of magnitude in the fast range and is 3 to 42 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
+The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' within a factor of 3 in the fast range and is 1.1 to 300 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
 
 The model's agreement with the transistors is given in the section on the behavioural model.
 
@@ -137,33 +182,33 @@ The cell presents a negative capacitance of 21.0 to 28.8 fF across OP and OM at 
 
 | CM (V) | Cell | IBIAS (uA) | Delay (ns) | Supply (uA) | Delay against the cell's |
 |---|---|---|---|---|---|
-| 0.0 | on | 10 | 3.29 | 216.4 |  |
-| 0.0 | off | 10 | 3.88 | 206.4 | +18% |
-| 0.0 | off | 12 | 3.77 | 246.8 | +15% |
-| 0.0 | off | 14 | 3.70 | 287.1 | +12% |
-| 0.0 | off | 16 | 3.63 | 327.2 | +10% |
-| 0.3 | on | 10 | 3.27 | 215.7 |  |
-| 0.3 | off | 10 | 3.87 | 205.7 | +18% |
-| 0.3 | off | 12 | 3.77 | 246.0 | +15% |
-| 0.3 | off | 14 | 3.70 | 286.1 | +13% |
-| 0.3 | off | 16 | 3.65 | 326.1 | +11% |
+| 0.0 | on | 10 | 4.29 | 215.5 |  |
+| 0.0 | off | 10 | 5.01 | 205.6 | +17% |
+| 0.0 | off | 12 | 4.91 | 245.8 | +14% |
+| 0.0 | off | 14 | 4.83 | 285.7 | +13% |
+| 0.0 | off | 16 | 4.76 | 325.5 | +11% |
+| 0.3 | on | 10 | 4.27 | 214.8 |  |
+| 0.3 | off | 10 | 5.00 | 204.9 | +17% |
+| 0.3 | off | 12 | 4.91 | 244.9 | +15% |
+| 0.3 | off | 14 | 4.84 | 284.8 | +13% |
+| 0.3 | off | 16 | 4.78 | 324.4 | +12% |
 
-At the same reference the cell takes 0.59 ns off the delay for 10 uA of supply current. Without the cell, 120 uA more supply current (a 16 uA reference) still leaves the comparator 10% slower.
+At the same reference the cell takes 0.72 ns off the delay for 10 uA of supply current. Without the cell, 110 uA more supply current (a 16 uA reference) still leaves the comparator 11% slower. The cell is off in the discontinuous range, where its lvt pair at about 0.2 uA a source would be in triode 50 mV past the trip and its gm would buy little.
 
 ## Range change
 
-FAST is static, and a change moves every bias current. OUT is not valid until the bias lines PB1 to PB3 have settled. The range_change bench holds the input 10 mV past the trip point of the range with the smaller margin, in either direction, raises FAST, waits 4 us and lowers it again. It reports the time from each FAST edge until OUT and every bias line stay within their final bands (OUT within 10% of the rails, each line within 2 mV).
+FAST, DCM, HYS1 and HYS0 are static, and a change of range moves every bias current. OUT is not valid until the bias lines PB1 to PB3 have settled. The range_change bench holds the input 10 mV past the trip point of the range with the least margin, in either direction, and makes all six changes between the three ranges in one run (low-power, fast, discontinuous, low-power, discontinuous, fast, low-power), 4 us apart, with 1 ns edges on FAST and DCM together. It reports the time from each edge until OUT and every bias line stay within their final bands (OUT within 10% of the rails, each line within 2 mV), and the glitch of OUT after each change.
 
-| Corner | To the low-power range (us) | To the fast range (us) |
-|---|---|---|
-| tt | 0.595 to 0.597 | 0.088 |
-| ss_cold | 0.503 to 0.504 | 0.065 to 0.067 |
-| ss_hot | 0.683 to 0.687 | 0.101 |
-| ff_cold | 0.482 to 0.484 | 0.089 to 0.090 |
+| Corner | Low-power to fast (us) | Fast to discontinuous (us) | Discontinuous to low-power (us) | Low-power to discontinuous (us) | Discontinuous to fast (us) | Fast to low-power (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.066 | 1.143 to 1.150 | 0.413 to 0.415 | 0.988 to 0.990 | 0.078 | 0.600 to 0.602 |
+| ss_cold | 0.058 to 0.059 | 0.982 to 0.986 | 0.381 to 0.383 | 0.820 to 0.821 | 0.063 to 0.064 | 0.508 to 0.509 |
+| ss_hot | 0.083 | 1.263 to 1.268 | 0.481 to 0.483 | 1.077 to 1.079 | 0.093 | 0.688 to 0.692 |
+| ff_cold | 0.058 | 0.949 to 0.953 | 0.295 to 0.297 | 0.826 to 0.827 | 0.074 | 0.486 to 0.488 |
 
 The figures come from the signoff run of signoff/narzcd.toml, row range_change (extracted core), over both common modes and both signs of the overdrive.
 
-The change to the low-power range is the slow one at every corner, and it is set by PB3, whose low-power leg carries one third of a microampere. At ss_hot with +10 mV of overdrive at CM 0 V, OUT falls for about 25 ns when FAST falls and is back at its level 33 ns after the edge, because the preamplifier's tail still carries its fast-range current while its load has already switched to the low-power value. OUT must therefore be ignored for the settling time after any change of FAST, in either direction.
+The changes into the discontinuous range are the slow ones at every corner, and PB3 sets them: its discontinuous leg is two mirror units in series, about 1/6 uA, against about 1.4 pF of tail gates. A change that lowers the preamplifier's current makes OUT glitch while the tail still carries the higher current and its load has already switched: with +10 mV at CM 0 V, OUT is wrong for up to 27.8 ns after a change from the fast to the discontinuous range and 11.7 ns after one to the low-power range (ss_hot), and for 11.9 ns at tt. OUT must therefore be ignored for the settling time after any change of the range pins.
 
 ## Noise
 
@@ -171,16 +216,16 @@ The input-referred noise is an estimate from `.noise` on the whole comparator he
 
 | Range | CM (V) | Density at 1 MHz (nV/sqrt(Hz)) | Input noise, 1 kHz to 10 GHz (uV rms) | Share of the poly loads (%) |
 |---|---|---|---|---|
-| fast | 0.0 | 9.77 | 126.1 | 13.28 |
-| fast | 0.3 | 9.79 | 126.8 | 13.63 |
-| low-power | 0.0 | 14.36 | 89.9 | 14.93 |
-| low-power | 0.3 | 14.42 | 90.7 | 15.40 |
+| fast | 0.0 | 9.77 | 93.8 | 13.39 |
+| fast | 0.3 | 9.79 | 94.1 | 13.75 |
+| low-power | 0.0 | 14.40 | 67.5 | 14.78 |
+| low-power | 0.3 | 14.46 | 68.0 | 15.25 |
 
-The input pair gives about two thirds of the noise power in the fast range. The rms noise is below 0.13 mV, small against the 10 mV overdrive of the delay figures and against the offset. The two 1 kOhm source resistors would raise the fast-range density from 9.8 to 11.3 nV/sqrt(Hz).
+The input pair gives about two thirds of the noise power in the fast range. The rms noise is below 0.1 mV, small against the 10 mV overdrive of the delay figures and against the offset. The two 1 kOhm source resistors would raise the fast-range density from 9.8 to 11.3 nV/sqrt(Hz).
 
 ## Behavioural model
 
-`model/narzcd.va` is a Verilog-A model for OpenVAF with the same ports as `narzcd`, written with smooth functions and `ddt` only. It holds:
+`model/narzcd.va` is a Verilog-A model for OpenVAF of the fast and low-power ranges, written with smooth functions and `ddt` only. The model bench wraps it in a subcircuit with the ports of `narzcd`, where DCM, HYS1 and HYS0 are left open. The discontinuous range comes into the model with the drawn second stage, and its row stands in `signoff/pending` until then. It holds:
 
 - an input capacitance and an input offset for each range
 - a supply coupling into the input offset, with a low- and a high-frequency part either side of a pole, and a square term
@@ -195,14 +240,14 @@ The model bench (`tools/model_bench.py`, bench model in signoff/narzcd.toml) run
 
 | Corner | Fast range (%) | Low-power range (%) |
 |---|---|---|
-| tt | 3.92 to 4.03 | 3.41 to 3.48 |
-| ss_cold | 3.93 to 4.12 | 5.54 to 5.65 |
-| ss_hot | 3.33 to 3.48 | 3.02 to 3.46 |
-| ff_cold | 4.96 to 5.07 | 5.41 to 5.59 |
+| tt | 6.39 to 6.48 | 1.58 to 1.72 |
+| ss_cold | 8.95 to 9.11 | 9.82 to 10.10 |
+| ss_hot | 5.94 to 6.16 | 1.54 to 2.15 |
+| ff_cold | 6.61 to 6.63 | 2.42 to 2.80 |
 
-These are from the signoff run of signoff/narzcd.toml in the last CI run, row model_delay, with the model fitted at each corner and compared with the extracted core, at both common modes. The specification's limit is 15%.
+These are from the signoff run of signoff/narzcd.toml, row model_delay, with the model fitted at each corner and compared with the extracted core, at both common modes. The specification's limit is 15%.
 
-The model's rising delay is 0.7 to 4.1% shorter than the transistors' everywhere. Its falling delay is 0.9 to 5.6% longer, except in the low-power range at ss_cold, where it is 5.5 to 5.7% shorter (17.02 against 18.04 ns at CM 0.3 V).
+The model's rising delay is 0.8 to 9.1% shorter than the transistors' everywhere, and most in the fast range. Its falling delay is within 4.4% either way, except in the low-power range at ss_cold, where it is 9.9 to 10.1% shorter (19.32 against 21.49 ns at CM 0 V).
 
 ## Layout
 
@@ -210,9 +255,11 @@ Each drawn block is one Magic Tcl script in `layout/`, built from the kit's devi
 
 | Block | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
-| narzcd_preamp | 54.0 x 48.4 | 2612 | input pair in one diffusion, two-finger units in the order A B B A A B with a dummy finger at each end, and 26 load units interleaved P M M P with a dummy at each end |
+| narzcd_preamp | 54.0 x 53.6 | 2896 | input pair in two rows of single 10 um fingers, A B B A A B over B A A B B A, whose centroids coincide; 26 wide load units interleaved P M M P and 14 narrow units in a second row, each row with a dummy at each end; range and hysteresis switches of the two sides drawn as mirror images |
 | narzcd_ncap | 8.0 x 27.9 | 222 | mirror-symmetric about the centre line, current sources with outer dummies, each cross-coupled device in its own well, MIM on the centre line |
-| narzcd_bias | 89.9 x 66.1 | 5945 | 86 mirror units in an 8 by 13 array with a dummy at each row end, reference in the middle and each leg spread about the centre |
+| narzcd_bias | 92.1 x 58.2 | 5357 | 90 mirror units in a 9 by 10 array with a dummy at each row end, reference in the middle, every leg spread about it |
+
+The preamplifier's and the bias block's scripts compute the centroid of each matched group from their own placement and stop the build when two differ by more than the group's count allows. The pair's centroids coincide to the database grid. The load groups, with 13 and 7 units a side in one row, lie one pitch over the count apart (0.145 and 0.167 um), the least that an odd count allows, and each bias leg lies within half a unit pitch over its unit count of the reference's centroid.
 
 The second stage and the output stage have no layout yet, so the whole macro has no outline. Their figures carry estimated wire loads (6 fF on each bias line to VDD, 3 fF on OP and OM, 2 fF on X and 1.5 fF on XB).
 
@@ -226,23 +273,27 @@ The second stage and the output stage have no layout yet, so the whole macro has
 
 ### Bias current
 
-IBIAS must be fed 10 uA from a current source tied to VDD, for example a PMOS mirror output of the chip's reference. The pin sits at one NMOS diode voltage, at most 0.67 V (ss_cold), so the source must work with its output about 0.95 V below a 1.62 V supply. Each branch is a mirror of this current, and the supply current and the speed follow it. The delay bench with the cell held off shows the size of the effect, 206 to 327 uA and 3.88 to 3.63 ns for 10 to 16 uA. The bias lines PB1 to PB3 are referred to VDD, and the reference source should be referred to the same VDD, so that supply ripple leaves the gate-source voltages of the current sources unchanged. The startup row ramps the reference with the supply and finds OUT right 4 us after a 10 us supply ramp and 5 us after a 100 ns ramp at the four corners.
+IBIAS must be fed 10 uA from a current source tied to VDD, for example a PMOS mirror output of the chip's reference. The pin sits at one NMOS diode voltage, at most 0.67 V (ss_cold), so the source must work with its output about 0.95 V below a 1.62 V supply. Each branch is a mirror of this current, and the supply current and the speed follow it. The delay bench with the cell held off shows the size of the effect, 206 to 326 uA and 5.01 to 4.76 ns for 10 to 16 uA. The bias lines PB1 to PB3 are referred to VDD, and the reference source should be referred to the same VDD, so that supply ripple leaves the gate-source voltages of the current sources unchanged. The startup row ramps the reference with the supply and finds OUT right 4 us after a 10 us supply ramp and 5 us after a 100 ns ramp at the four corners.
 
 ### Choosing and changing the range
 
-The fast range suits continuous conduction at heavy load, where a late decision lets the inductor current run negative. The low-power range suits light load, where the comparator's current is a large part of the losses. FAST must be driven to VSS or VDD and must not float. A change is best made while the low-side switch is off, and OUT must be ignored for the settling time of the range change after every edge of FAST. That time is at most 0.69 us after FAST falls and 0.10 us after it rises, at the four corners. The project's range_change row holds it under 2 us, which is two switching periods of a 1 MHz converter, and a blanking time of 2 us after every change covers that row. The settling time was not run at the crossings that the four corners leave out.
+The fast range suits continuous conduction at heavy load, where a late decision lets the inductor current run negative. The low-power range suits light load, where the comparator's current is a large part of the losses. The discontinuous range suits a discontinuous-mode controller, which waits for the zero crossing once a cycle at the lowest current and can take up to 100 ns for it. FAST, DCM, HYS1 and HYS0 must be driven to VSS or VDD and must not float. A change is best made while the low-side switch is off, and OUT must be ignored for the settling time after every change of the range pins. That time is at most 1.27 us (into the discontinuous range) and at most 0.69 us between the fast and low-power ranges, at the four corners. The project's range_change row holds it under 2 us, which is two switching periods of a 1 MHz converter, and a blanking time of 2 us after every change covers that row. The settling time was not run at the crossings that the four corners leave out.
+
+### Hysteresis code
+
+The code only acts in the discontinuous range. It moves the falling trip point down by about 5, 10 or 17 mV at 27 C, so ringing of the sensed node after the crossing does not toggle OUT, while the rising trip point, and with it the threshold set at INM, does not move. The step scales with absolute temperature, and the table of the hysteresis section gives it at each corner. A code change needs no settling of the bias lines, but OUT is only defined once the input is outside the band between the two trip points.
 
 ### Blanking
 
-narzcd has no hysteresis. OUT is valid only while both inputs have been inside the common mode range for at least one delay. When the low-side switch turns on, the sensed node swings into the range and rings, so OUT must be masked until the ringing has decayed below the smallest overdrive that matters, plus the delay of the range (8 ns fast and 40 ns low-power at most). The same holds around any switching edge that reaches the sensed node, such as the dead time before the low-side switch turns on, when the body diode can pull the node below VSS. Inputs more than 50 mV outside the common mode range are not characterised. After the blanking time, the controller should act on the first edge of OUT in each cycle and ignore later edges until the next turn-on.
+The fast and low-power ranges have no hysteresis, and the discontinuous range's hysteresis acts on the falling edge only. OUT is valid only while both inputs have been inside the common mode range for at least one delay. When the low-side switch turns on, the sensed node swings into the range and rings, so OUT must be masked until the ringing has decayed below the smallest overdrive that matters, plus the delay of the range (8 ns fast, 40 ns low-power and 100 ns discontinuous at most). The same holds around any switching edge that reaches the sensed node, such as the dead time before the low-side switch turns on, when the body diode can pull the node below VSS. Inputs more than 50 mV outside the common mode range are not characterised. After the blanking time, the controller should act on the first edge of OUT in each cycle and ignore later edges until the next turn-on.
 
 ### Input network
 
-The source impedance of 1 kOhm in the benches stands for the resistor of the sense network between the switch node and INP (and between the reference and INM). The inputs are PMOS gates and draw no DC current, and their capacitance is about 68 fF at 10 MHz (model bench block run at tt, extracted core), so the 1 kOhm alone adds about 0.07 ns. A filter capacitor on an input adds its time constant to the delay, and the filter should be the same on both inputs so that common-mode steps do not appear as a differential signal. A larger resistor adds its thermal noise to the figures of the noise section.
+The source impedance of 1 kOhm in the benches stands for the resistor of the sense network between the switch node and INP (and between the reference and INM). The inputs are PMOS gates and draw no DC current, and their capacitance is about 68 fF at 10 MHz in the fast range (model bench block run at tt, extracted core), so the 1 kOhm alone adds about 0.07 ns. A filter capacitor on an input adds its time constant to the delay, and the filter should be the same on both inputs so that common-mode steps do not appear as a differential signal. A larger resistor adds its thermal noise to the figures of the noise section.
 
 ### Supply decoupling
 
-The ripple figures are the shift of the mean trip point under a 100 mVpp square on VDD with 1 ns edges, at 10 and 50 MHz, with the reference drawn from the rippled supply. They show that a symmetric ripple does not bias the decision. The same runs print the difference between the trip points of the rising and the falling ramp under ripple (ripple bench, `ripple_window_mv`), which is at most 0.45 mV (low-power range, 50 MHz, ss_hot, extracted core) and small against the offset. The mean shift does not describe a single decision made during a supply edge. Supply steps larger than 100 mV or with edges faster than 1 ns were not run. VDD should be decoupled to VSS close to narzcd, with the reference source on the same decoupled VDD.
+The ripple figures are the shift of the mean trip point under a 100 mVpp square on VDD with 1 ns edges, at 10 and 50 MHz, with the reference drawn from the rippled supply. They show that a symmetric ripple does not bias the decision. The same runs print the difference between the trip points of the rising and the falling ramp under ripple (ripple bench, `ripple_window_mv`), which is at most 0.48 mV (low-power range, 50 MHz, ss_hot, extracted core) and small against the offset. The mean shift does not describe a single decision made during a supply edge. Supply steps larger than 100 mV or with edges faster than 1 ns were not run. VDD should be decoupled to VSS close to narzcd, with the reference source on the same decoupled VDD.
 
 ### Offset and threshold budget
 
@@ -250,21 +301,23 @@ No trim is applied. The input-referred error of the threshold is the sum of the 
 
 | Source | Figure | Run |
 |---|---|---|
-| Systematic trip point, nominal devices | -0.14 to +0.23 mV | signoff run of signoff/narzcd.toml, row trip_systematic, four corners, extracted core |
-| Random offset, sigma of 40 samples | 1.95 mV at most (2.40 mV upper 95% bound) | signoff run of signoff/narzcd.toml, row offset_sigma, tt, extracted core |
-| Ripple, mean shift | 0.023 mV at most | signoff run of signoff/narzcd.toml, rows ripple_shift and ripple_shift_50mhz, extracted core |
-| Noise, rms | 0.13 mV at most | signoff run of signoff/narzcd.toml, bench noise, tt, extracted core, estimate from `.noise` |
+| Systematic trip point, nominal devices | -0.07 to +0.20 mV | signoff run of signoff/narzcd.toml, rows trip_systematic and trip_systematic_dcm, four corners, extracted core |
+| Random offset, sigma of 40 samples | 2.27 mV at most (2.80 mV upper 95% bound) | signoff run of signoff/narzcd.toml, rows offset_sigma and offset_sigma_dcm, tt, extracted core |
+| Ripple, mean shift | 0.029 mV at most | signoff run of signoff/narzcd.toml, rows ripple_shift, ripple_shift_dcm and ripple_shift_50mhz, extracted core |
+| Noise, rms | 0.094 mV at most | signoff run of signoff/narzcd.toml, bench noise, tt, extracted core, estimate from `.noise` |
 
-Three sigma of the random offset and the largest systematic shift come to about 6.1 mV (7.4 mV with the upper bound of the sigma), and the ripple and noise add little. The current error at the zero crossing is this voltage divided by the transresistance of the sense network (V/A). The delay adds a late decision of the inductor current slope times the delay, which the controller can offset by moving INM. Where reverse current must not flow, the threshold at INM can be moved by the budget towards early turn-off, so that the switch turns off early at worst instead of late.
+Three sigma of the random offset and the largest systematic shift come to about 7.0 mV (8.6 mV with the upper bound of the sigma), and the ripple and noise add little. The current error at the zero crossing is this voltage divided by the transresistance of the sense network (V/A). The delay adds a late decision of the inductor current slope times the delay, which the controller can offset by moving INM. Where reverse current must not flow, the threshold at INM can be moved by the budget towards early turn-off, so that the switch turns off early at worst instead of late.
 
 ### Later work
 
-A third range, for a discontinuous-mode controller and with programmable hysteresis, is later work. FAST selects between the two ranges described here only.
+The control block `narzcd_ctrl`, which programs the range and the code from the converter's register file and raises READY once OUT is valid again, is not built yet. Until then the controller must drive the static pins and keep the blanking time of the range change itself.
 
 ## Known limits
 
-- The headroom row (the project's own, at least 50 mV of VSD minus VDSAT on each current source and pair, schematic) is met at the four corners with 54.0 mV at least, and missed at two crossings that the corners leave out. At ff, 125 C, 1.62 V with high passives the cross-coupled cell device whose gate goes low is in triode 50 mV past the trip (-102.6 mV, low-power, CM 0.3 V). At ss, 125 C with low passives the second stage's diode-side device keeps 18.4 mV in the fast range. Delay, function, output impedance and the systematic trip point are met at both crossings (signoff run of signoff/schematic.toml in the last CI run, schematic), and both misses stand open in `signoff/pending`.
+- The headroom row (the project's own, at least 50 mV of VSD minus VDSAT on each current source and pair, schematic) is met at the four corners in every range, with 52.7 mV at least in the fast and low-power ranges and 104.8 mV in the discontinuous range, and at the crossings ss, 125 C with low passives and ff, -40 C, 1.98 V with high passives. At ff, 125 C, 1.62 V with high passives the cross-coupled cell device whose gate goes low is in triode 50 mV past the trip (-101.9 mV, low-power, CM 0.3 V), while the discontinuous range keeps 66.9 mV there. Delay, function, output impedance and the systematic trip point are met at every crossing (signoff run of signoff/schematic.toml, schematic), and the miss stands open in `signoff/pending`.
+- The preamplifier gain in the discontinuous range is 3.92 to 5.01 (signoff run of signoff/preamp.toml, row preamp_gain_dcm, extracted preamplifier), below the 4.5 of the fast and low-power ranges. The input pair runs in moderate inversion there, and its headroom at ff_hot holds the output level down, so a larger load would take the pair out of saturation. The offset sigma of the range is still 2.27 mV, and the row stands open in `signoff/pending`.
 - The PMOS bias diodes reach a VSG of 1.223 V at ss_cold in the fast range (signoff run of signoff/bias.toml, bench bias_lines, extracted bias), above the 1.2 V budget of the design's headroom table. The NMOS legs keep their margin and the headroom row is met, and this stands open in `signoff/pending`.
-- The preamplifier gain falls to 3.6 at ss, 125 C with low passives, below the 4.5 of the preamp_gain row, in block runs made once outside CI at the crossings (bench preamp_ac, extracted preamplifier).
+- The hysteresis steps track temperature less than T/300 K does: -20.0% of the scaled nominal at ss_hot for code 3, and -21.9% at ss, 125 C with low passives in a schematic run made once outside CI.
+- The behavioural model covers the fast and low-power ranges only.
 - The second stage and the output stage are not drawn, so their figures carry estimated wire loads.
 - The offset samples run at tt only, while the output impedance rows take 40 samples at every corner. The noise figures are estimates from `.noise` at tt only.

@@ -172,3 +172,59 @@ ngspice wrote its gmin-stepping notes to the same file as the results, and at CM
 
 ### Curves
 The zout bench's impedance is no longer the current plot at the end of the deck, so the bench keeps that plot's name and switches back to it before writing. `wrdata` into a missing folder only prints a message and carries on, so the curve lines come after the figures in both benches.
+
+## Third range and hysteresis
+
+### Second-stage diode-side device in the third range
+With the pair at w = 40, l = 0.35 um, the device on the mirror's diode side had -21 to -46 mV of margin at ff_hot and 29 to 49 mV at ss_hot_low in the discontinuous range, 50 mV before the trip (headroom bench, schematic), while the locked corners kept 83 mV or more. At ff_hot the lvt PMOS threshold falls to 0.25 V against 0.41 V of the lvt NMOS mirror, so VSD = OP + VSG - VGS fell to 70 mV with OP at 0.22 V. Three changes were tried at ff_hot and ss_hot_low:
+
+| Change | ff_hot, discontinuous (mV) | Fast delay at tt (ns, schematic) |
+|---|---|---|
+| mirror and output-stage fingers twice as wide (10 um) | 5 to 10 | not run |
+| pair l = 0.4 um | 14 to 19 | 3.36 |
+| pair l = 0.45 um | 45 to 50 | 3.61 |
+| pair l = 0.5 um (kept) | 68 to 106 | 3.87 |
+
+l = 0.5 um raises the lvt threshold by about 0.1 V through the short-channel roll-off, which also lifts the fast range at ss_hot_low from 18.4 to 86 mV. The mirror and the output stage are unchanged, so the output stage still tracks the mirror. The fast delay at tt rose from 3.12 to 3.87 ns on the schematic, and the second-stage tail keeps 145 mV of margin at ss_cold, CM 0.3 V, 1.57 V (it kept 227 mV).
+
+### Second tap switch in the low-power load
+With a w = 4, l = 0.15 um switch at the second tap, the input pair's margin at ss_hot in the low-power range fell from 54.0 to 49.9 mV (headroom bench, schematic), because the switch's resistance adds to the low-power load. At w = 10 um it keeps 52.7 mV.
+
+### Hysteresis step above n kT/q
+With segments a and b of 13% and 26% of the discontinuous load (two and four units of w = 0.69, l = 7.6 um), codes 1, 2 and 3 gave 8.2, 17.8 and 28.9 mV at tt (hysteresis bench, schematic), 1.7 times the plan's n kT/q ln(R/(R - dR)). At 4 uA a side in a w = 60 um pair the input devices are in moderate inversion, where one neper of current ratio takes about 59 mV at the input instead of 34 mV. The narrow units were made l = 10 um, seven a side, with a of one unit (8.3%) and b of two (16.6%), for 5.0, 10.7 and 16.6 mV at tt. The step then tracks temperature less than T/300 K does: the errors against the scaled nominal run from -20% at ss_hot to +17% at the cold corners (-21.9% at the crossing ss_hot_low, schematic).
+
+### Code bits in a behavioural source
+The fixture drove HYS0 with `v={hys - 2*floor(hys/2)}*v(vdd)`. In a B source the braces only substitute, so the expression read `hys - 2*floor(hys/2)*v(vdd)`, HYS0 sat at -1.6 V at code 2, and code 2 gave the same step as code 3. The term is now in parentheses inside the braces.
+
+### Hysteresis and the trip ramps
+A fine ramp of 6 mV about the middle of the two trip points never crosses either of them once the hysteresis is larger than 6 mV, so the delay and hysteresis benches widen the fine ramp by the hysteresis that the coarse ramp measured. At ss_hot the falling point of code 3 lay below the hysteresis bench's first coarse ramp of plus and minus 30 mV, which now spans plus and minus 40 mV.
+
+### Edge counts in the function bench
+In the discontinuous range at ff_cold, CM 0.3 V, the bench counted "1 right and 0 wrong edges" in every window and still reported six errors: a count taken as a mean times the vector's length came out a little below 1 for that length of vector. Every count is now rounded.
+
+### Ringing at code 0
+On the ramp with 4 mVpp of 20 MHz ringing, code 0 also gives exactly one edge each way at ss_hot and ff_cold (copies of the function deck at code 0, schematic). The discontinuous range does not follow 2 mV of ringing at 20 MHz, so the function row shows that the hysteresis does no harm there, and the hysteresis row shows the step itself.
+
+### Rows in the pending list
+A pending row under which nothing fails makes the check fail, so the model's discontinuous range has a row, `model_delay_dcm`, whose bench stops with an error in that range until the model covers it.
+
+### Preamplifier gain in the third range
+The discontinuous range's preamplifier gain is 3.9 to 5.0 over the locked corners (preamp_ac bench, extracted preamplifier), below the 4.5 that the preamplifier's own row asks for. In moderate inversion the gain is the output level over the pair's input step for one neper of current ratio, about 0.26 V over 66 mV at tt, and the output level is held down by the input pair's headroom at ff_hot. Three loads were tried on the schematic:
+
+| Discontinuous load | Gain at tt | Cost |
+|---|---|---|
+| 13 wide and 7 narrow units of l = 10 um, about 62 kOhm (kept) | 3.92 | none |
+| 13 wide and 8 narrow units of l = 11.2 um, about 71 kOhm | 4.47 | input pair at ff_hot 16 mV, hysteresis -22.7% at ss_hot |
+| PB1 leg of 3 units (12 uA tail) and about 42 kOhm, same output level | 3.96 | 4 uA more supply current |
+
+More current does not help at the same output level, and more load takes the input pair out of saturation at ff_hot, so the row stands open with its best figure in `signoff/pending`. The offset sigma in the range (2.14 mV) stays inside the 4 mV limit.
+
+### Layout of the common-centroid pair
+The first two-row drawing of the pair (A B B A A B over B A A B B A with a dummy finger at each end of a row) took the preamplifier's bandwidth at tt in the fast range from 189 MHz on the schematic to 117 MHz extracted, where the old single row lost 18%. A dummy beside an end drain can only be tied to that output, and the extraction gave one dummy the whole output's diffusion (17.4 um2 as its source), so the netlist carried about 30 um2 of junction on OP and on OM against 17.4 um2 drawn. The drain metal also ran the full 10 um beside the common-source strips (13.2 fF from OM to CS against 8.9 fF before). The dummies were dropped, which leaves each device two of the four end fingers, the drain metal covers the middle 2 um of each strip, and the output straps sit 0.8 um from the row's centre line. Each output now carries 13.9 fF of wiring and 19.4 fF of junction, and the bandwidth is 162 MHz (84 MHz in the low-power range against 115 MHz on the schematic).
+
+### Failed centroid check and Magic's exit status
+A Tcl `error` in a script leaves Magic's exit status at 0, so a build with a failed check would still have passed. Both scripts catch the check's error, print it and call `exit 1` before the GDS is written, and the preamplifier's script deletes the old GDS first.
+
+### Delay and model after the third range
+On the drawn core the fast-range delay at tt went from 3.29 to 4.29 ns, 0.75 ns of it from the second-stage pair at l = 0.5 um and the rest from the two-row pair's drain strips, and the low-power delay at ss_cold from 18.1 to 21.5 ns (signoff run of `signoff/narzcd.toml`, extracted core). The model, refitted at each corner with its equations unchanged, now agrees within 1.54 to 10.1%, worst in the low-power range at ss_cold, where its falling delay is 10% short.
+

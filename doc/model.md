@@ -1,6 +1,6 @@
 # Behavioural model
 
-`model/narzcd.va` is a Verilog-A model of narzcd with the same ports (VDD, VSS, INP, INM, FAST, IBIAS, OUT). It is compiled with OpenVAF (`make model`, into `build/model/narzcd.osdi`) and loaded into ngspice with `pre_osdi`. It uses smooth functions and `ddt` only. Every parameter ending in `_f` belongs to the fast range and every one ending in `_l` to the low-power range, and the pair is blended by an internal range node that follows FAST through the bias lines' time constant `tau_range`. The parameters are not constants of the source: the command bench `model` of `signoff/narzcd.toml` (`tools/model_bench.py`) fits them at the corner of each run from block runs of the extracted preamplifier, cell and bias and the schematic second stage and output stage.
+`model/narzcd.va` is a Verilog-A model of narzcd in its fast and low-power ranges, with the ports VDD, VSS, INP, INM, FAST, IBIAS and OUT. The model bench wraps it in a subcircuit with narzcd's ports, where DCM, HYS1 and HYS0 are left unconnected. It is compiled with OpenVAF (`make model`, into `build/model/narzcd.osdi`) and loaded into ngspice with `pre_osdi`. It uses smooth functions and `ddt` only. Every parameter ending in `_f` belongs to the fast range and every one ending in `_l` to the low-power range, and the pair is blended by an internal range node that follows FAST through the bias lines' time constant `tau_range`. The parameters are not constants of the source: the command bench `model` of `signoff/narzcd.toml` (`tools/model_bench.py`) fits them at the corner of each run from block runs of the extracted preamplifier, cell and bias and the schematic second stage and output stage.
 
 ## Equations
 
@@ -19,7 +19,7 @@
 | Capacitance at XB | cxb_low below vinv, cxb_high above | crossing times of the output stage's own ramps |
 | Kit inverter | OUT pulled by ion_n or ion_p, switched smoothly at vinv | inverter threshold and drive with OUT held at VDD/2 |
 
-`tau_range` is not fitted. Its default (200 ns) is of the order of the transistors' settling after a change of range (0.48 to 0.69 us to within 2 mV on every bias line, bench `range_change`), so the model does not stand in for that bench.
+`tau_range` is not fitted. Its default (200 ns) is of the order of the transistors' settling after a change of range (0.06 to 0.69 us between the fast and low-power ranges and up to 1.27 us into the discontinuous range, to within 2 mV on every bias line, bench `range_change`), so the model does not stand in for that bench.
 
 ## Block runs
 
@@ -27,7 +27,7 @@ The bench writes two decks into its run folder. `blocks.sp` holds fixtures side 
 
 ## Delay agreement
 
-The bench then runs the delay bench's stimulus (`benches/delay.ctl`, with its own trip search) on the transistors and on the model, and prints `delay_error_pct`. For each direction the error is (model delay - transistor delay) / transistor delay, and the figure is 100 times the larger absolute value of the two. A model that is too fast fails exactly as one that is too slow, and an error in the direction that is not the worst is still seen. The locked row `model_delay` holds it to 15% at every corner, both ranges and both common modes. The last CI run gave 3.02 to 5.65% (signoff run of `signoff/narzcd.toml`, extracted preamplifier, cell and bias), with the model's rising delay 0.7 to 4.1% short everywhere and its falling delay within 5.6% either way.
+The bench then runs the delay bench's stimulus (`benches/delay.ctl`, with its own trip search) on the transistors and on the model, and prints `delay_error_pct`. For each direction the error is (model delay - transistor delay) / transistor delay, and the figure is 100 times the larger absolute value of the two. A model that is too fast fails exactly as one that is too slow, and an error in the direction that is not the worst is still seen. The locked row `model_delay` holds it to 15% at every corner, in the fast and low-power ranges and at both common modes. The last CI run gave 1.54 to 10.1% (signoff run of `signoff/narzcd.toml`, extracted preamplifier, cell and bias), with the model's rising delay 0.8 to 9.1% short everywhere and its falling delay within 4.4% either way, except in the low-power range at ss_cold, where it is 9.9 to 10.1% short.
 
 ## Supply ripple
 
@@ -35,4 +35,4 @@ A linear coupling from VDD to the input offset gives no mean trip shift under a 
 
 ## Not modelled
 
-Noise, mismatch, start-up from a supply ramp, the cell's large-signal behaviour beyond what the preamplifier's steps show, and the bias lines' glitch at a change of range are not in the model.
+The discontinuous range and its hysteresis are not in the model yet: they come with the drawn second stage, and until then the model bench stops with an error in that range, which keeps the row `model_delay_dcm` open in `signoff/pending`. Noise, mismatch, start-up from a supply ramp, the cell's large-signal behaviour beyond what the preamplifier's steps show, and the bias lines' glitch at a change of range are not in the model.
