@@ -62,7 +62,7 @@ CURVES := build/curves
 # datasheet curves at tt, recorded in doc/data: offset of every mismatch sample,
 # then the preamplifier's gain (fast and low-power), output impedance and the trip points of each hysteresis code with nominal devices
 curves: layout
-	$(SIGNOFF) sim signoff/narzcd.toml offset --corner tt --samples 40 --at fast=0,1 --at vcm=0.0,0.3 --out $(CURVES)/offset
+	$(SIGNOFF) sim signoff/narzcd.toml offset --corner tt --samples 40 --at fast=0,1 --at dcm=0 --at vcm=0.0,0.3 --out $(CURVES)/offset
 	$(PYTHON) tools/curves.py offset $(CURVES)/offset --config signoff/narzcd.toml --fast 0,1 --vcm 0.0,0.3 \
 		--csv doc/data/offset_tt.csv --summary doc/data/offset_tt_summary.csv
 	$(SIGNOFF) sim signoff/preamp.toml preamp_ac --corner tt --at fast=0,1 --at dcm=0 --at vcm=0.0 --out $(CURVES)/preamp_ac

@@ -1,7 +1,7 @@
 .subckt narzcd_stage2 VDD VSS OP OM PB3 X
 * junctions: ad = as = ceil(nf/2)*(w/nf)*0.29, pd = ps = 2*ceil(nf/2)*(w/nf + 0.29)
 
-* tail, 120 uA fast and 8 uA low-power
+* tail, 120 uA fast, 8 uA low-power, 4 uA discontinuous
 XMT tail PB3 VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=34.8 pd=246.96 ps=246.96
 
 * input pair, wide for a high gm/id, so that 10 mV at the input steers most of the

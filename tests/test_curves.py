@@ -294,27 +294,17 @@ def test_hysteresis_known_answer(tmp_path):
     assert "bench hysteresis" in comment and "discontinuous range" in comment
 
 
-def test_hysteresis_missing_figure_fails(tmp_path):
+@pytest.mark.parametrize("vcm, old, new, message", [
+    ("0.3", "trip_fall_mv_2", "trip_fall_mv_x", "trip_fall_mv_2 missing"),
+    ("0.0", "kelvin = 300.0", "kelvin = 3oo", "unreadable figure"),
+    ("0.0", "trip_fall_mv_1 = -4.75", "trip_fall_mv_1 = 4.75", "code 1 trip points"),
+])
+def test_hysteresis_bad_log_fails(tmp_path, vcm, old, new, message):
     folder = hysteresis_runs(tmp_path, TRIPS)
-    log = folder / "spec" / "hysteresis" / "tt_dcm_1.0_fast_0.0_vcm_0.3" / "run.log"
-    log.write_text(log.read_text().replace("trip_fall_mv_2", "trip_fall_mv_x"))
-    with pytest.raises(ValueError, match="trip_fall_mv_2 missing"):
-        curves.collect_hysteresis(folder, "signoff/narzcd.toml", [0.0, 0.3])
-
-
-def test_hysteresis_garbled_figure_fails(tmp_path):
-    folder = hysteresis_runs(tmp_path, TRIPS)
-    log = folder / "spec" / "hysteresis" / "tt_dcm_1.0_fast_0.0_vcm_0.0" / "run.log"
-    log.write_text(log.read_text().replace("kelvin = 300.0", "kelvin = 3oo"))
-    with pytest.raises(ValueError, match="unreadable figure"):
-        curves.collect_hysteresis(folder, "signoff/narzcd.toml", [0.0, 0.3])
-
-
-def test_hysteresis_that_disagrees_with_its_trip_points_fails(tmp_path):
-    folder = hysteresis_runs(tmp_path, TRIPS)
-    log = folder / "spec" / "hysteresis" / "tt_dcm_1.0_fast_0.0_vcm_0.0" / "run.log"
-    log.write_text(log.read_text().replace("trip_fall_mv_1 = -4.75", "trip_fall_mv_1 = 4.75"))
-    with pytest.raises(ValueError, match="code 1 trip points"):
+    log = folder / "spec" / "hysteresis" / f"tt_dcm_1.0_fast_0.0_vcm_{vcm}" / "run.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(ValueError, match=message):
         curves.collect_hysteresis(folder, "signoff/narzcd.toml", [0.0, 0.3])
 
 
