@@ -157,7 +157,7 @@ The figures in the last column come from ``signoff run`` on ``signoff/narzcd.tom
      - medium
      - The ripple ramps span 6 mV about the quiet trip point in every range, the third range's ripple runs at 10 MHz only and it has no zout rows.
      - the wall time that ``.ci/run`` prints
-     - The whole CI took 1192 s of wall time on 8 cores in a fresh clone, under the 25 minutes that it is held to; the model bench's 16 runs are the largest single part (about 2500 core seconds).
+     - The whole CI took 1206 s of wall time on 8 cores in a fresh clone, under the 25 minutes that it is held to; the model bench's 16 runs are the largest single part (about 2500 core seconds).
    * - L1
      - The input pair was drawn as three two-finger units a side in the order A B B A A B, whose centroids lie 0.39 um apart, although the script called it ABBA and the specification asks for a common-centroid pair.
      - medium

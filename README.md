@@ -51,7 +51,7 @@ Every combination of the static pins gives exactly one range. The discontinuous 
 
 ## Results
 
-The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 1192 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
+The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 1206 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
 
 | Row | Limit | Result | Bench, worst case | Status |
 |---|---|---|---|---|
@@ -159,7 +159,7 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | `make plots` | the datasheet's plots from `doc/data/` into `doc/img/` (needs matplotlib) |
 | `make pictures` | pictures of the drawn blocks into `doc/img/` (needs the klayout Python module) |
 
-`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1192 s of wall time on 8 cores.
+`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1206 s of wall time on 8 cores.
 
 The static pins are decoded inside the macro by local inverters and series switches, so the macro is safe without a controller. The control block `narzcd_ctrl`, which will program the range and code from the converter's register file and tell the controller when OUT is valid again, is not built yet. Its locked rows (the self-checking bench and reset test in Icarus, the OpenROAD flow's slack and routing) and its planted logic fault stand in `signoff/pending`.
 
