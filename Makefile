@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/narzcd_*
 
 OPENVAF ?= openvaf
 
-.PHONY: sim test pytest signoff cell-effect layout pictures model
+.PHONY: sim test pytest signoff cell-effect layout pictures model logic flow
 
 # fast-range delay at the typical corner, both common modes; the low-power
 # row's line is left out, since only the fast range runs here
@@ -33,6 +33,14 @@ cell-effect: layout
 	$(SIGNOFF) sim signoff/narzcd.toml delay $(FAST_TT)
 	$(SIGNOFF) sim signoff/narzcd.toml delay_cell_off $(FAST_TT) --at iref_ua=10,12,14,16
 	$(PYTHON) tools/cell_effect.py build/signoff/narzcd.sim.delay/spec/delay build/signoff/narzcd.sim.delay_cell_off/spec/delay_cell_off
+
+# control block: self-checking bench and reset test in Icarus, into build/logic
+logic:
+	bash logic/tb/run.sh
+
+# control block through the kit's stock OpenROAD flow into build/flow, with its slack, routing violations and idle current
+flow:
+	bash flow/run.sh
 
 # behavioural model, compiled for ngspice
 model: build/model/narzcd.osdi

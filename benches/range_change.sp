@@ -1,4 +1,4 @@
-narzcd settling after a range change, fixed overdrive, every change between the three ranges
+narzcd settling and READY after a range change, narzcd_ctrl in Icarus driving the static pins
 .include ../spice/narzcd.spice
 vdd vdd 0 {vdd}
 iref vdd ibias 10u
@@ -9,11 +9,18 @@ rinp sp inp 1k
 vinm sm 0 {vcm}
 rinm sm inm 1k
 
-* range pins with 1 ns edges, waveforms set in the control block; no hysteresis code
-vfast fast 0 pwl(0 0 1 0)
-vdcm dcm 0 pwl(0 0 1 0)
+* static pins: a series source set by the trip search, 0 V under the controller's bridges
+* the drive side rests on 1 MOhm until the bridges join the circuit for the transient
+vfast fast fast_drive 0
+vdcm dcm dcm_drive 0
+vhys1 hys1 hys1_drive 0
+vhys0 hys0 hys0_drive 0
+rfast fast_drive 0 1meg
+rdcm dcm_drive 0 1meg
+rhys1 hys1_drive 0 1meg
+rhys0 hys0_drive 0 1meg
 
-xdut vdd 0 inp inm fast dcm 0 0 ibias out narzcd
+xdut vdd 0 inp inm fast dcm hys1 hys0 ibias out narzcd
 xload out 0 0 vdd vdd outb sky130_fd_sc_hd__inv_4
 .csparam vddv={vdd}
 .csparam vcmv={vcm}

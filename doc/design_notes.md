@@ -228,3 +228,26 @@ A Tcl `error` in a script leaves Magic's exit status at 0, so a build with a fai
 ### Delay and model after the third range
 On the drawn core the fast-range delay at tt went from 3.29 to 4.29 ns, 0.75 ns of it from the second-stage pair at l = 0.5 um and the rest from the two-row pair's drain strips, and the low-power delay at ss_cold from 18.1 to 21.5 ns (signoff run of `signoff/narzcd.toml`, extracted core). The model, refitted at each corner with its equations unchanged, now agrees within 1.54 to 10.1%, worst in the low-power range at ss_cold, where its falling delay is 10% short.
 
+
+## Control block
+
+### One clock gate on the free-running clock
+The Liberty of sky130_fd_sc_hd__dlclkp_1 at tt gives 0.0200 and 0.0063 pJ of internal energy on CLK's falling and rising edges, about 0.73 uA at 50 MHz and 1.8 V for a gate whose CLK toggles, so two gates on clk (one for the register and the counter, one for the reset synchroniser) would have taken the block over its 1 uA. The synchroniser's gate hangs off the main gate's output instead, and closes at release, so an idle block toggles one clock pin. The routed block's idle current is 0.720 uA, all of it that pin (flow bench).
+
+### A clock-tree buffer at the clk port
+A root buffer between clk and the main gate would add its own internal energy and its output net's charge at every cycle. The flow's clock-tree step skips a net with a single sink (CTS-0041 on clk), so the main gate sits right at the port, and the tree is built behind the gates only, where it costs nothing while the block is idle.
+
+### Idle power without simulated activity
+report_power with zero activity on the inputs gave 50.3 uA. OpenSTA scales a gated clock's toggle rate by the probability that GATE is high, and takes that probability from its own propagation through the registers, which put ready high 1.5% of the time and left both gates open. The idle current now comes from a VCD of the routed netlist in Icarus with the kit's models, held idle in the discontinuous range at code 3 for 1000 cycles at 50 MHz, and the report fails when a pin has neither simulated nor clock activity or when the main gate's CLK does not toggle at 100 million transitions a second.
+
+### OpenROAD commands in the flow's report
+This OpenSTA has `get_fanin` but not `all_fanin`, `report_power -highest_power_instances` stops with an invalid command name, and `report_worst_slack` takes no corner, so the report uses `get_fanin`, `report_power -instances` and `sta::worst_slack -scene` with each corner. The flow's `make` targets pipe OpenROAD into `tee`, which hides a failed exit, so the report runs from a target of the design's own configuration.
+
+### Icarus runs once in an ngspice process
+d_cosim starts Icarus again at every analysis, and a vvp image runs only once in a process ("This VVP simulation has already run and can not be reused"), so after the trip search's first operating point the controller was dead and READY never rose in the transient. The range_change bench now searches the trip points and the rest states in a circuit without the controller, writes that circuit out with `listing r`, and loads it again with the controller and its bridges for the transient. The listing leaves out `.temp`, so the bench writes it back, and it checks that the bias lines at the transient's start equal the searched low-power rest within 1 mV.
+
+### Other routes to the trip search
+A `.if` around the controller lost the kit's parameters (ngspice then keeps the kit's unused models, and one of them names a parameter that is never defined), `altermod` cannot change d_cosim's string parameters, and `reset` reads the circuit again from memory, not from the files. Each static pin now has a 0 V series source between the bridge and the pin, which the search sets to the range's level.
+
+### Range-change windows
+The FAST edge couples into PB1 before the pin reaches its 50% point, so the rest check failed on the first write. Each window now starts at the write's clock edge, and the settling time is still counted from the pin's 50% point. Times kept in control variables come back rounded to about five digits, which could count the write's own clock edge, so READY's 128 edges are counted from 5 ns after the write.
