@@ -22,18 +22,7 @@ module reset_trial #(
   // every output counts as unknown until the trial has run to its end
   initial unknowns = 6;
 
-  narzcd_ctrl dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .we(we),
-      .range(range),
-      .hyst(hyst),
-      .fast(fast),
-      .dcm(dcm),
-      .hys(hys),
-      .ready(ready),
-      .cfg_error(cfg_error)
-  );
+  narzcd_ctrl dut (.*);
 
   // every output bit, on every change and every nanosecond once reset is asserted
   wire [5:0] outputs = {fast, dcm, hys, ready, cfg_error};
@@ -54,34 +43,29 @@ module reset_trial #(
     endcase
   endfunction
 
+  task automatic wander(input int changes);
+    repeat (changes) begin
+      clk = random_or_unknown();
+      we = random_or_unknown();
+      range = {random_or_unknown(), random_or_unknown()};
+      hyst = {random_or_unknown(), random_or_unknown()};
+      #($urandom_range(1, 15));
+    end
+  endtask
+
   initial begin
     int seed;
-    int edges;
     seed = SEED;
     void'($urandom(seed));
 
     // unknown inputs at power-up, then a clock and inputs that wander through x
     #($urandom_range(5, 50));
-    edges = $urandom_range(4, 20);
-    repeat (edges) begin
-      clk = random_or_unknown();
-      we = random_or_unknown();
-      range = {random_or_unknown(), random_or_unknown()};
-      hyst = {random_or_unknown(), random_or_unknown()};
-      #($urandom_range(1, 15));
-    end
+    wander($urandom_range(4, 20));
 
     // reset asserted at a random moment, inputs still unknown or random
     rst_n = 1'b0;
     #0.5 asserted = 1'b1;
-    edges = $urandom_range(2, 12);
-    repeat (edges) begin
-      clk = random_or_unknown();
-      we = random_or_unknown();
-      range = {random_or_unknown(), random_or_unknown()};
-      hyst = {random_or_unknown(), random_or_unknown()};
-      #($urandom_range(1, 15));
-    end
+    wander($urandom_range(2, 12));
 
     // a clean clock while reset is held, then release with random register-file traffic
     clk = 1'b0;

@@ -18,18 +18,7 @@ module narzcd_ctrl_tb;
   logic       out;
   real        input_mv = -20.0;
 
-  narzcd_ctrl dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .we(we),
-      .range(range),
-      .hyst(hyst),
-      .fast(fast),
-      .dcm(dcm),
-      .hys(hys),
-      .ready(ready),
-      .cfg_error(cfg_error)
-  );
+  narzcd_ctrl dut (.*);
 
   narzcd_model #(.SETTLE_NS(SETTLE_NS)) macro (
       .fast(fast),
