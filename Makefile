@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 FAST_TT := --corner tt --samples 0 --at fast=1 --at vcm=0.0,0.3
 
 MAGIC ?= magic
@@ -9,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/narzcd_*
 
 OPENVAF ?= openvaf
 
-.PHONY: sim test pytest signoff cell-effect layout pictures model logic flow
+.PHONY: sim test pytest signoff cell-effect layout pictures model logic flow $(SIGNOFF_RUNS)
 
 # fast-range delay at the typical corner, both common modes; the low-power
 # row's line is left out, since only the fast range runs here
@@ -23,9 +24,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs even after one fails, so that all verdicts are printed
+# the configurations run side by side, so that the small ones fill the cores that the long
+# model runs leave; every one runs even after another fails, and prints its verdict when done
 signoff: layout model
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory --keep-going --jobs --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@$(SIGNOFF) run signoff/$*.toml
 
 # delay and supply current at tt with the negative-capacitance cell working, and
 # held off with the reference raised step by step

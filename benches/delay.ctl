@@ -16,11 +16,12 @@ set trip_rate = 1e3
 .include trip.ctl
 
 * steps: up from 50 mV below the rising trip, then down from 50 mV above the falling one
-let hold = 20*limit
-let t1 = hold
-let t2 = 2*hold
-let t3 = 3*hold
-let tstop = 4*hold
+* the run starts at rest, so the first hold only carries the supply average; the others
+* give each decision and the recovery before the next step ten times the range's limit
+let t1 = 4*limit
+let t2 = t1 + 10*limit
+let t3 = t2 + 10*limit
+let tstop = t3 + 10*limit
 let low_start = vcmv + $trip_up - 50m
 let low_end = vcmv + $trip_up + 10m
 let high_start = vcmv + $trip_down + 50m

@@ -107,15 +107,16 @@ set hys1_bits = ( 0 0 0 1 )
 set hys0_bits = ( 0 0 0 1 )
 
 * low-power, fast, discontinuous, code 3, low-power, discontinuous, fast, low-power: all six range changes
-* each hold is twice the 2 us that the row allows, since the lines creep on sub-microampere diodes
+* each hold is 1.5 times the 2 us that the row allows, since the lines creep on sub-microampere diodes,
+* and leaves READY about 0.4 us high before the next write
 set sequence = ( 1 2 3 4 1 3 2 1 )
 set changes = ( low_to_fast fast_to_dcm hys_0_to_3 dcm_to_low low_to_dcm dcm_to_fast fast_to_low )
 
 * clock edges cross 50% at 10.5 ns + 20 ns k; reset is released between edges 4 and 5
-* edge 150 takes the first write and every 200th edge the next, after READY has risen
+* edge 150 takes the first write and every 150th edge the next, after READY has risen
 set first_edge = 150
-set edges_apart = 200
-set hold = 4u
+set edges_apart = 150
+set hold = 3u
 let wave_rst = 0*vector(6)
 let wave_rst[2] = 101n
 let wave_rst[4] = 102n

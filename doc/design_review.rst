@@ -151,7 +151,7 @@ The figures in the last column come from ``signoff run`` on ``signoff/narzcd.tom
      - high
      - The control block clocks only what must see a write or a reset, behind kit clock gates, with an own row on its idle current.
      - the flow bench's idle_current_ua row
-     - Not built yet: the control block comes with the next part of the work, and its rows stand in ``signoff/pending``.
+     - Fix holds. One ``sky130_fd_sc_hd__dlclkp_1`` on clk clocks the register, the counter, ready and cfg_error, and a second gate behind it clocks the reset synchroniser until release, so an idle block toggles one clock pin. Its internal energy alone is about 0.73 uA at 50 MHz, so a second gate or a buffer on the free-running clock would have broken the row. The routed block draws 0.720 uA at tt and 50 MHz (flow bench, report_power with the activity of a gate-level simulation of the routed netlist held idle). The charge of the clk net itself, about 0.6 uA more, is drawn by its driver outside the block. Without simulated activity OpenSTA takes both gates as open and reports 50.3 uA.
    * - R15
      - At the measured 0.138 s of wall time per core second, the planned third-range benches would take CI to about 30 minutes.
      - medium
@@ -164,4 +164,38 @@ The figures in the last column come from ``signoff run`` on ``signoff/narzcd.tom
      - Two rows of single fingers, A B B A A B over B A A B B A with a dummy at each end of a row. The preamplifier's and the bias block's scripts compute the centroid of each matched group from their own placement and stop the build when they differ by more than the group's count allows.
      - ``make layout`` (the scripts' own checks), LVS of ``signoff/preamp.toml``, the crossed-strap fault
      - The pair's centroids coincide to the grid. The load groups, 13 and 7 units a side in one row, are 0.145 and 0.167 um apart, which is one pitch over the count, the least an odd count allows. Every bias leg lies within half a pitch over its count of the reference's centroid.
+
+Control block
+-------------
+
+The reviewer found the control block's sequences sound: the reserved code keeping the setting in force, the counter's restart on every accepted write, the reset state and READY's 2.56 us against the settling of the bias lines. Each is held by a row, and the figures come from ``signoff run`` on ``signoff/narzcd.toml`` in the last whole CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 22 24
+
+   * - Row
+     - What it covers
+     - Run
+     - Result
+   * - logic_bench
+     - Every code, writes during a count at its first, middle and last cycle, the reserved code while ready and during a count, writes of the setting in force, back-to-back writes, resets during a count and while idle, and 300 random writes and resets, against a reference model of the register and a behavioural narzcd whose OUT is unknown for 1.5 us after a change of its pins
+     - logic bench, RTL in Icarus with the kit's clock-gate model
+     - 0 failures in 45,466 cycles. The planted fault (a write during the count does not restart it) gives 2870.
+   * - logic_reset
+     - 32 power-ups with fixed seeds, every input unknown and then wandering between unknown and random values around an asynchronous reset
+     - logic bench, RTL in Icarus
+     - 0 outputs unknown or floating once reset is asserted
+   * - flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations
+     - The routed block at 100 MHz with a derate of 0.95 early and 1.05 late, at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V
+     - flow bench, the kit's stock OpenROAD flow on sky130hd
+     - Setup 4.846 and 4.980 ns, hold 0.625 and 0.155 ns, no routing violation
+   * - idle_current
+     - R14
+     - flow bench, report_power at tt with simulated activity
+     - 0.720 uA
+   * - ready_margin
+     - READY against the transistors: the RTL in Icarus through d_cosim drives the extracted core's static pins, through every change between the three ranges and a change of code
+     - range_change bench, four corners, both common modes and both signs of the overdrive
+     - @REVIEWMARGIN@
 

@@ -1,6 +1,6 @@
 # narzcd
 
-narzcd is a continuous-time zero-crossing comparator for SKY130. It tells the controller of a synchronous buck converter when the inductor current crosses zero, so that the low-side switch can be turned off. The sensed node sits at 0 to 0.3 V, and the 1.62 to 1.98 V supply is shared with switching drivers. Static pins select one of three ranges: a fast range (8 ns at 10 mV overdrive on at most 360 uA), a low-power range (40 ns on at most 60 uA) and a discontinuous range for a discontinuous-mode controller (100 ns on under 30 uA) with a one-sided hysteresis of four codes.
+narzcd is a continuous-time zero-crossing comparator for SKY130. It tells the controller of a synchronous buck converter when the inductor current crosses zero, so that the low-side switch can be turned off. The sensed node sits at 0 to 0.3 V, and the 1.62 to 1.98 V supply is shared with switching drivers. Static pins select one of three ranges: a fast range (8 ns at 10 mV overdrive on at most 360 uA), a low-power range (40 ns on at most 60 uA) and a discontinuous range for a discontinuous-mode controller (100 ns on under 30 uA) with a one-sided hysteresis of four codes. A small synthesised control block, `narzcd_ctrl`, takes the range and code from the converter's register file, drives the static pins and raises READY once OUT is valid again.
 
 A PMOS-input preamplifier with res_high_po loads drives a PMOS-input second stage, whose single-ended output X is squared up by an output stage and a kit inverter. A negative-capacitance cell across the preamplifier outputs cancels part of their capacitance, which is what limits the speed of a plain two-stage comparator. A bias block mirrors the 10 uA reference into every branch and changes the mirror ratios with FAST and DCM. Two rules keep the stages after the preamplifier alike in every range. The preamplifier's load grows when its tail current falls: NMOS switches at two taps of each load short its lower part in the fast and low-power ranges, so the input pair keeps its headroom at each current. The output stage is an lvt NMOS with a current-source pull-up on PB3 at one eighth of the second-stage tail, drawn at the mirror's finger width and length, so it switches where the second stage balances. The hysteresis shortens the foot of the OM load while OUT is high, so it moves the falling trip point only and the zero-crossing decision stays where the offset puts it.
 
@@ -70,7 +70,8 @@ The preamplifier, the cell and the bias block are drawn, and every row of `signo
 | Start-up | 0 errors | 0 | startup, every corner | met |
 | Model delay agreement | at most 15% | 1.54 to 10.1% | model, ss_cold, low-power, CM 0 | met |
 | Systematic trip point (own row) | -1 to +1 mV | -0.07 to +0.15 mV | offset with nominal devices, ss_hot, low-power, CM 0 | met |
-| Settling after a range change, six changes (own row) | at most 2 us | 0.95 to 1.27 us | range_change, ss_hot, fast to discontinuous | met |
+| Settling after a range change, six changes (own row) | at most 2 us | @SETTLE@ | range_change, ss_hot, fast to discontinuous | met |
+| READY after OUT is valid, six changes and a code change (own row) | at least 0 us | @MARGIN@ | range_change, ss_hot, fast to discontinuous | met |
 | Share of the poly loads in the noise at 1 MHz (own row, tt) | at least 3% | 13.4 to 15.3% | noise, fast range, CM 0 | met |
 
 The discontinuous range has own rows with the limits that the specification sets for each range, and its own delay, current and hysteresis rows. All run in `signoff/narzcd.toml` on the extracted core at code 0 unless the row names a code.
@@ -145,7 +146,7 @@ Each drawn block is one Magic script in `layout/`, built from the kit's device g
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this workplace, with ngspice, Magic, OpenVAF and the SKY130 PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that list is what remains to be built or met. The present state is SIGNOFF PASS for `signoff/ncap.toml` and `signoff/bias.toml`, and SIGNOFF OPEN for `signoff/narzcd.toml` (the control block's logic and flow rows and the model's discontinuous range are not built yet), `signoff/preamp.toml` (the discontinuous range's preamplifier gain) and `signoff/schematic.toml` (headroom at the crossing ff_hot).
+The project needs `signoff`, the sign-off command of this workplace, with ngspice, Magic, OpenVAF, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` and the SKY130 PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that list is what remains to be built or met. The present state is SIGNOFF PASS for `signoff/ncap.toml` and `signoff/bias.toml`, and SIGNOFF OPEN for `signoff/narzcd.toml` (the model's discontinuous range is not built yet), `signoff/preamp.toml` (the discontinuous range's preamplifier gain) and `signoff/schematic.toml` (headroom at the crossing ff_hot).
 
 | Command | What it does |
 |---|---|
@@ -158,10 +159,46 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | `make curves` | offset samples, preamplifier gain, output impedance and the trip points of each hysteresis code at tt into `doc/data/` |
 | `make plots` | the datasheet's plots from `doc/data/` into `doc/img/` (needs matplotlib) |
 | `make pictures` | pictures of the drawn blocks into `doc/img/` (needs the klayout Python module) |
+| `make logic` | the control block's self-checking bench and reset test in Icarus |
+| `make flow` | the control block through the OpenROAD flow into `build/flow`, with its slack, routing violations and idle current |
 
 `bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1206 s of wall time on 8 cores.
 
-The static pins are decoded inside the macro by local inverters and series switches, so the macro is safe without a controller. The control block `narzcd_ctrl`, which will program the range and code from the converter's register file and tell the controller when OUT is valid again, is not built yet. Its locked rows (the self-checking bench and reset test in Icarus, the OpenROAD flow's slack and routing) and its planted logic fault stand in `signoff/pending`.
+## Control block
+
+`narzcd_ctrl` (`logic/narzcd_ctrl.sv`) is synthesisable SystemVerilog on the controller's clock. It programs the macro's static pins from the converter's register file and raises READY once OUT is valid again. Every output comes from a flip-flop. The static pins are also decoded inside the macro, so the macro is safe without the block.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | the controller's clock, 10 to 50 MHz |
+| rst_n | input | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
+| we | input | 1 | write strobe from the register file, one cycle, in the clk domain |
+| range | input | 2 | 0 low-power, 1 fast, 2 discontinuous, 3 reserved; sampled when we is high |
+| hyst | input | 2 | hysteresis code, sampled when we is high |
+| fast, dcm, hys[1:0] | output | 4 | to FAST, DCM, HYS1 and HYS0 of the macro; hys is 0 outside the discontinuous range |
+| ready | output | 1 | high from the 128th clock edge after reset release or after the last accepted write |
+| cfg_error | output | 1 | set by a write of range 3, which is rejected and leaves the setting in force; cleared by the next accepted write or by reset |
+
+Reset gives the low-power range with no hysteresis and ready low. The converter writes the range and code and then waits for READY before it acts on OUT. A write of the setting in force restarts the count as well. 128 cycles are 2.56 us at 50 MHz, against at most 1.27 us of settling in the macro, and the range_change row shows READY rising after OUT is valid at every corner.
+
+Only what must see a write or a reset is clocked. One kit clock gate (`sky130_fd_sc_hd__dlclkp_1`) on clk, enabled by we and by a count in progress, clocks the register, the counter, ready and cfg_error, and a second gate behind it clocks the reset synchroniser until it has released. An idle block toggles one clock pin.
+
+| Row | Limit | Result | Bench | Status |
+|---|---|---|---|---|
+| Self-checking bench (logic_bench) | 0 failures | 0 | logic, Icarus, RTL | met |
+| Reset test (logic_reset) | 0 unknown outputs | 0 | logic, Icarus, RTL | met |
+| Setup slack, slow corner (ss, 100 C, 1.60 V) | at least 0 | 4.846 ns | flow, routed | met |
+| Hold slack, slow corner | at least 0 | 0.625 ns | flow, routed | met |
+| Setup slack, fast corner (ff, -40 C, 1.95 V) | at least 0 | 4.980 ns | flow, routed | met |
+| Hold slack, fast corner | at least 0 | 0.155 ns | flow, routed | met |
+| Detailed-routing violations | 0 | 0 | flow, routed | met |
+| Idle current at 50 MHz, tt (own row) | at most 1 uA | 0.720 uA | flow, routed netlist, report_power | met |
+
+The figures come from `signoff run` of `signoff/narzcd.toml` in the last whole CI run. The self-checking bench runs the RTL with the kit's clock-gate model against a reference model of the register and a behavioural narzcd, whose OUT is unknown for 1.5 us after any change of its pins. Over 45,466 cycles at 50 MHz it writes every code, writes during a count (at its first, middle and last cycle), the reserved code while ready and during a count, the setting in force, back-to-back writes and a strobe held for ten cycles, resets in the middle of a count and while idle, and 300 random writes and resets with a fixed seed, and counts every cycle in which an output differs from the reference or OUT is wrong while ready is high. The reset test runs 32 power-ups with fixed seeds, each with every input unknown and then wandering between unknown and random values around an asynchronous reset, and counts the outputs that are ever unknown or floating once reset is asserted. The planted fault `tests/faults/counter_not_restarted.patch` (a write during the count does not restart it) gives 2870 failures in the self-checking bench.
+
+The flow (`flow/`, run by `make flow` or the flow bench) is the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast, a 100 MHz clock and a derate of 0.95 early and 1.05 late. The routed block is 49.8 by 49.8 um with 114 cells (15 flip-flops, two clock gates and 12 clock buffers behind them). The idle current is report_power's total at tt and 50 MHz over 1.8 V, with zero activity on the inputs and the activity of a gate-level simulation of the routed netlist held idle (Icarus, 1000 cycles with ready high in the discontinuous range at code 3). It is the main gate's clock pin, 1.30 uW, beside 23.7 uA of the macro in the discontinuous range. report_power books the charge of the clk net itself to its driver, outside the block: 2.6 fF of wire and 4.2 fF of gate pin, about 0.6 uA more at 50 MHz in the converter's clock tree. Without the simulated activity OpenSTA takes both gates as open nearly all the time and reports 50.3 uA.
+
+![routed narzcd_ctrl](doc/img/narzcd_ctrl_routed.png)
 
 ## Files
 
@@ -169,7 +206,9 @@ The static pins are decoded inside the macro by local inverters and series switc
 |---|---|
 | `spice/` | the five blocks and the top level `narzcd`, one subcircuit a file |
 | `layout/` | one Magic script for each drawn block |
-| `benches/` | the sign-off benches, one ngspice deck a figure, with the shared fixture `narzcd_tb.spice` and the control scripts `trip.ctl`, `trip_op.ctl`, `delay.ctl` and `range_change.ctl`, and `hysteresis.sp` for the trip points of every code; `preamp_ac.sp`, `ncap_z.sp` and `bias_lines.sp` are the block benches, and `noise_share.py` reads the noise bench's per-device contributions |
+| `benches/` | the sign-off benches, one ngspice deck a figure, with the shared fixture `narzcd_tb.spice` and the control scripts `trip.ctl`, `trip_op.ctl`, `delay.ctl` and `range_change.ctl`, the controller and its bridges for the range-change transient in `range_change_ctrl.cir`, and `hysteresis.sp` for the trip points of every code; `preamp_ac.sp`, `ncap_z.sp` and `bias_lines.sp` are the block benches, and `noise_share.py` reads the noise bench's per-device contributions |
+| `logic/` | the control block `narzcd_ctrl.sv`, and in `logic/tb/` its self-checking bench, the behavioural narzcd it runs against, the reset test and `run.sh`, which runs both in Icarus |
+| `flow/` | the control block's flow configuration, constraints, report script and `run.sh`, which runs the kit's stock OpenROAD flow |
 | `model/` | the Verilog-A behavioural model `narzcd.va` |
 | `signoff/` | `narzcd.toml` (the locked rows on the extracted blocks, the model bench and the own rows), `schematic.toml` (headroom at seven corners in every range and the crossing rows), `preamp.toml`, `ncap.toml` and `bias.toml` (one drawn block each), and `pending` |
 | `tests/` | tests of the project's own measurement and fit code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -1,6 +1,6 @@
 # narzcd datasheet
 
-narzcd is a continuous-time comparator in SKY130 that tells the controller of a synchronous buck converter when the inductor current crosses zero, so that the low-side switch can be turned off. It senses a node held at 0 to 0.3 V and runs from a 1.62 to 1.98 V supply that it shares with switching drivers and logic. It has no clock. Static pins select one of three ranges by switching the ratios of the bias mirror: a fast range for heavy load, a low-power range for light load, and a discontinuous range for a discontinuous-mode controller at the lowest current, with a one-sided hysteresis of four codes.
+narzcd is a continuous-time comparator in SKY130 that tells the controller of a synchronous buck converter when the inductor current crosses zero, so that the low-side switch can be turned off. It senses a node held at 0 to 0.3 V and runs from a 1.62 to 1.98 V supply that it shares with switching drivers and logic. The comparator has no clock. Static pins select one of three ranges by switching the ratios of the bias mirror: a fast range for heavy load, a low-power range for light load, and a discontinuous range for a discontinuous-mode controller at the lowest current, with a one-sided hysteresis of four codes.
 
 A PMOS-input preamplifier with res_high_po loads drives a PMOS-input second stage, whose single-ended output X is squared up by an output stage and a kit inverter (`sky130_fd_sc_hd__inv_2`). A negative-capacitance cell across the preamplifier outputs OP and OM cancels part of their capacitance, which is what limits the speed of a plain two-stage comparator. The cell is a cross-coupled lvt PMOS pair with current sources from VDD and a cap_mim_m3_1 capacitor between its sources. A bias block mirrors the 10 uA reference into every branch and changes the mirror ratios with FAST and DCM. The preamplifier load grows when its tail current falls: NMOS switches at two taps of each load short its lower part in the fast and low-power ranges, so the pair keeps its headroom in every range. The output stage is an lvt NMOS on X with a current-source pull-up biased from PB3, and it switches where the second stage balances. The hysteresis shortens the foot of the OM load while OUT is high, so it moves only the falling trip point.
 
@@ -96,7 +96,8 @@ Unless a row says otherwise, the figures come from the signoff run of signoff/na
 | Decision errors on a zero-crossing waveform | | 0 | 0 | 0 | | 0 | rows function and function_typical, extracted core |
 | Decision errors, discontinuous range | the same waveform at code 0, and a ramp with 4 mVpp of 20 MHz ringing at code 2 | 0 | 0 | 0 | | own row, 0 | row function_dcm, extracted core |
 | Decision errors after a supply ramp | 10 us and 100 ns ramps, every range | 0 | 0 | 0 | | 0 | rows startup and startup_dcm, extracted core |
-| Settling after a change of range | 10 mV overdrive either way, the six changes | 0.058 | 1.150 | 1.268 | us | own row, at most 2 | row range_change, extracted core |
+| Settling after a change of range | 10 mV overdrive either way, the six changes | @SMIN@ | @STT@ | @SMAX@ | us | own row, at most 2 | row range_change, extracted core |
+| READY after OUT is valid | the six changes and a code change, narzcd_ctrl at 50 MHz | @MMIN@ | @MTT@ | @MMAX@ | us | own row, at least 0 | row ready_margin, extracted core, controller RTL in Icarus |
 | Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.46 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
 | Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 94.1 / 68.0 | | uV rms | | bench noise, extracted core, estimate from .noise |
 | Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 62 | | fF | | bench model, block run, extracted core |
@@ -197,7 +198,7 @@ At the same reference the cell takes 0.72 ns off the delay for 10 uA of supply c
 
 ## Range change
 
-FAST, DCM, HYS1 and HYS0 are static, and a change of range moves every bias current. OUT is not valid until the bias lines PB1 to PB3 have settled. The range_change bench holds the input 10 mV past the trip point of the range with the least margin, in either direction, and makes all six changes between the three ranges in one run (low-power, fast, discontinuous, low-power, discontinuous, fast, low-power), 4 us apart, with 1 ns edges on FAST and DCM together. It reports the time from each edge until OUT and every bias line stay within their final bands (OUT within 10% of the rails, each line within 2 mV), and the glitch of OUT after each change.
+FAST, DCM, HYS1 and HYS0 are static, and a change of range moves every bias current. OUT is not valid until the bias lines PB1 to PB3 have settled. The range_change bench holds the input 10 mV past the trip point of the range with the least margin, in either direction, and lets `narzcd_ctrl` make all six changes between the three ranges in one run (low-power, fast, discontinuous at code 0, code 3, low-power, discontinuous, fast, low-power), one write every 4 us. The controller's RTL runs in Icarus through ngspice's d_cosim on a 50 MHz clock with 1 ns edges, and bridges with 0.5 ns edges drive the pins from its outputs. The bench reports the time from the pins' 50% point until OUT and every bias line stay within their final bands (OUT within 10% of the rails, each line within 2 mV), the glitch of OUT after each change, and READY's margin, the time from that settled instant to READY's rise.
 
 | Corner | Low-power to fast (us) | Fast to discontinuous (us) | Discontinuous to low-power (us) | Low-power to discontinuous (us) | Discontinuous to fast (us) | Fast to low-power (us) |
 |---|---|---|---|---|---|---|
@@ -206,9 +207,52 @@ FAST, DCM, HYS1 and HYS0 are static, and a change of range moves every bias curr
 | ss_hot | 0.083 | 1.263 to 1.268 | 0.481 to 0.483 | 1.077 to 1.079 | 0.093 | 0.688 to 0.692 |
 | ff_cold | 0.058 | 0.949 to 0.953 | 0.295 to 0.297 | 0.826 to 0.827 | 0.074 | 0.486 to 0.488 |
 
-The figures come from the signoff run of signoff/narzcd.toml, row range_change (extracted core), over both common modes and both signs of the overdrive.
+The figures come from the signoff run of signoff/narzcd.toml, row range_change (extracted core), over both common modes and both signs of the overdrive. The change of code from 0 to 3 in the discontinuous range moves neither OUT nor a bias line.
+
+| Corner | Least READY margin (us) | Change | READY after the write (us) |
+|---|---|---|---|
+@READYTABLE@
+
+READY rises on the 128th clock edge after each write, 2.56 us plus the 1 ns from the clock's 50% point to the flip-flop's output, and 130 edges after reset release. Its margin is least where the settling is longest, into the discontinuous range, and stays above 1.2 us at every corner (row ready_margin, extracted core, controller RTL in Icarus).
 
 The changes into the discontinuous range are the slow ones at every corner, and PB3 sets them: its discontinuous leg is two mirror units in series, about 1/6 uA, against about 1.4 pF of tail gates. A change that lowers the preamplifier's current makes OUT glitch while the tail still carries the higher current and its load has already switched: with +10 mV at CM 0 V, OUT is wrong for up to 27.8 ns after a change from the fast to the discontinuous range and 11.7 ns after one to the low-power range (ss_hot), and for 11.9 ns at tt. OUT must therefore be ignored for the settling time after any change of the range pins.
+
+## Control block
+
+`narzcd_ctrl` is a synthesised block of sky130_fd_sc_hd cells on the controller's clock (10 to 50 MHz). It takes the range and the code from the converter's register file, drives FAST, DCM, HYS1 and HYS0 from flip-flops, and tells the controller with READY when OUT is valid again. It is placed beside the macro by the level above, from the flow's layout.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | the controller's clock, 10 to 50 MHz |
+| rst_n | input | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
+| we | input | 1 | write strobe from the register file, one cycle, in the clk domain |
+| range | input | 2 | range code, sampled at a rising edge of clk with we high |
+| hyst | input | 2 | hysteresis code, sampled with range |
+| fast, dcm, hys[1:0] | output | 4 | to FAST, DCM, HYS1 and HYS0 |
+| ready | output | 1 | OUT is valid |
+| cfg_error | output | 1 | the last write held the reserved range code |
+
+| range | Range | fast | dcm | hys |
+|---|---|---|---|---|
+| 0 | low-power | 0 | 0 | 0 |
+| 1 | fast | 1 | 0 | 0 |
+| 2 | discontinuous | 0 | 1 | hyst |
+| 3 | reserved: rejected, the setting in force is kept and cfg_error is set | unchanged | unchanged | unchanged |
+
+Reset asserts asynchronously and gives the low-power range, hys 0, ready low and cfg_error low. A write is taken at the rising edge of clk at which we is high. An accepted write (range 0 to 2) updates fast, dcm and hys and clears ready and cfg_error at that edge, and ready rises at the 128th rising edge after it. A further accepted write during the count, including a write of the setting in force, starts the count again. After reset release, ready rises at the 130th rising edge (two in the synchroniser). A write of range 3 sets cfg_error at its edge and changes nothing else, so it neither lowers ready nor restarts a count, and cfg_error stays set until the next accepted write or reset. At 50 MHz ready follows a write by 2.56 us, and at 10 MHz by 12.8 us. The converter writes the range and code, then ignores OUT until ready is high.
+
+| Figure | Value | Run |
+|---|---|---|
+| Clock for timing closure | 100 MHz, derate 0.95 early and 1.05 late | flow bench |
+| Worst setup and hold slack, ss, 100 C, 1.60 V | 4.846 and 0.625 ns | flow bench, routed |
+| Worst setup and hold slack, ff, -40 C, 1.95 V | 4.980 and 0.155 ns | flow bench, routed |
+| Detailed-routing violations | 0 | flow bench, routed |
+| Size | 49.8 by 49.8 um, 114 cells | flow bench, routed |
+| Idle current, tt, 50 MHz, every input static | 0.720 uA | flow bench, report_power with the simulated activity of the routed netlist |
+
+Only what must see a write or a reset is clocked. One kit clock gate (`sky130_fd_sc_hd__dlclkp_1`) on clk, enabled by we and by a count in progress, clocks the register, the counter, ready and cfg_error, and a second gate behind it clocks the reset synchroniser until release. While idle only the first gate's clock pin toggles, and the idle current is that pin's internal energy. The charge of the clk net itself (2.6 fF of wire and 4.2 fF of gate pin, about 0.6 uA at 50 MHz) is drawn by the clock driver in the level above, which report_power books to that driver. During a count the clock tree behind the gates runs too.
+
+The figures come from the signoff run of signoff/narzcd.toml in the last whole CI run, benches logic and flow. The self-checking bench and the reset test in Icarus find no failure and no unknown output, as the README describes.
 
 ## Noise
 
@@ -277,7 +321,7 @@ IBIAS must be fed 10 uA from a current source tied to VDD, for example a PMOS mi
 
 ### Choosing and changing the range
 
-The fast range suits continuous conduction at heavy load, where a late decision lets the inductor current run negative. The low-power range suits light load, where the comparator's current is a large part of the losses. The discontinuous range suits a discontinuous-mode controller, which waits for the zero crossing once a cycle at the lowest current and can take up to 100 ns for it. FAST, DCM, HYS1 and HYS0 must be driven to VSS or VDD and must not float. A change is best made while the low-side switch is off, and OUT must be ignored for the settling time after every change of the range pins. That time is at most 1.27 us (into the discontinuous range) and at most 0.69 us between the fast and low-power ranges, at the four corners. The project's range_change row holds it under 2 us, which is two switching periods of a 1 MHz converter, and a blanking time of 2 us after every change covers that row. The settling time was not run at the crossings that the four corners leave out.
+The fast range suits continuous conduction at heavy load, where a late decision lets the inductor current run negative. The low-power range suits light load, where the comparator's current is a large part of the losses. The discontinuous range suits a discontinuous-mode controller, which waits for the zero crossing once a cycle at the lowest current and can take up to 100 ns for it. FAST, DCM, HYS1 and HYS0 must be driven to VSS or VDD and must not float. A change is best made while the low-side switch is off, and OUT must be ignored for the settling time after every change of the range pins. With `narzcd_ctrl` the controller writes the new range and waits for READY, which covers that time at every corner. That time is at most 1.27 us (into the discontinuous range) and at most 0.69 us between the fast and low-power ranges, at the four corners. The project's range_change row holds it under 2 us, which is two switching periods of a 1 MHz converter, and a blanking time of 2 us after every change covers that row. The settling time was not run at the crossings that the four corners leave out.
 
 ### Hysteresis code
 
@@ -308,10 +352,6 @@ No trim is applied. The input-referred error of the threshold is the sum of the 
 
 Three sigma of the random offset and the largest systematic shift come to about 7.0 mV (8.6 mV with the upper bound of the sigma), and the ripple and noise add little. The current error at the zero crossing is this voltage divided by the transresistance of the sense network (V/A). The delay adds a late decision of the inductor current slope times the delay, which the controller can offset by moving INM. Where reverse current must not flow, the threshold at INM can be moved by the budget towards early turn-off, so that the switch turns off early at worst instead of late.
 
-### Later work
-
-The control block `narzcd_ctrl`, which programs the range and the code from the converter's register file and raises READY once OUT is valid again, is not built yet. Until then the controller must drive the static pins and keep the blanking time of the range change itself.
-
 ## Known limits
 
 - The headroom row (the project's own, at least 50 mV of VSD minus VDSAT on each current source and pair, schematic) is met at the four corners in every range, with 52.7 mV at least in the fast and low-power ranges and 104.8 mV in the discontinuous range, and at the crossings ss, 125 C with low passives and ff, -40 C, 1.98 V with high passives. At ff, 125 C, 1.62 V with high passives the cross-coupled cell device whose gate goes low is in triode 50 mV past the trip (-101.9 mV, low-power, CM 0.3 V), while the discontinuous range keeps 66.9 mV there. Delay, function, output impedance and the systematic trip point are met at every crossing (signoff run of signoff/schematic.toml, schematic), and the miss stands open in `signoff/pending`.
@@ -319,5 +359,8 @@ The control block `narzcd_ctrl`, which programs the range and the code from the 
 - The PMOS bias diodes reach a VSG of 1.223 V at ss_cold in the fast range (signoff run of signoff/bias.toml, bench bias_lines, extracted bias), above the 1.2 V budget of the design's headroom table. The NMOS legs keep their margin and the headroom row is met, and this stands open in `signoff/pending`.
 - The hysteresis steps track temperature less than T/300 K does: -20.0% of the scaled nominal at ss_hot for code 3, and -21.9% at ss, 125 C with low passives in a schematic run made once outside CI.
 - The behavioural model covers the fast and low-power ranges only.
+- The control block's self-checking bench and reset test run on its RTL with the kit's clock-gate model. The routed netlist is simulated only in the flow bench's idle run, which checks its outputs in the idle state.
+- The control block's idle current of 0.720 uA leaves out the charge of its clk net (about 0.6 uA at 50 MHz), which the converter's clock tree supplies.
+- READY's margin, like the settling time, was not run at the crossings that the four corners leave out.
 - The second stage and the output stage are not drawn, so their figures carry estimated wire loads.
 - The offset samples run at tt only, while the output impedance rows take 40 samples at every corner. The noise figures are estimates from `.noise` at tt only.
