@@ -11,6 +11,8 @@ export HOME=$run/home
 mkdir -p "$HOME"
 cd "$run"
 
+# the flow is a build of its own: a calling make's jobs and keep-going flags break its order
+unset MAKEFLAGS MFLAGS MAKELEVEL
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" NUM_CORES=2)
 results=$run/results/sky130hd/narzcd_ctrl/base
 fail() { echo "flow: $1" >&2; exit 1; }
