@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had read only the specification, the locked rows and the plan. Their findings R1 to R5 were fixed in the plan. A second reading of the plan and the specification gave the cases S1 to S3. The first circuit led to a revised plan (switched preamplifier loads, an output stage biased from PB3, a lighter second stage), which a reviewer with no part in it read again and worked by hand, giving R6 to R10. T1 is a row added with the revision. The third range, its hysteresis and the control block were read once more by a reviewer with no part in them, giving R11 to R15, and a review of the drawn core gave L1. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and what the circuit showed. In the column "First circuit" the figures are schematic, from ``signoff run`` on the first circuit. In the column "Revision" they come from ``signoff run`` on ``signoff/narzcd.toml`` (extracted preamplifier, cell and bias), ``signoff/schematic.toml`` (schematic) and the block configurations, as each entry says.
+The plan was reviewed before any circuit was designed, by reviewers who had read only the specification, the locked rows and the plan. Their findings R1 to R5 were fixed in the plan. A second reading of the plan and the specification gave the cases S1 to S3. The first circuit led to a revised plan (switched preamplifier loads, an output stage biased from PB3, a lighter second stage), which a reviewer with no part in it read again and worked by hand, giving R6 to R10. T1 is a row added with the revision. The third range, its hysteresis and the control block were read once more by a reviewer with no part in them, giving R11 to R15, and a review of the drawn core gave L1. The last section lists the control block's rows. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and what the circuit showed. In the column "First circuit" the figures are schematic, from ``signoff run`` on the first circuit. In the column "Revision" they come from ``signoff run`` on ``signoff/narzcd.toml`` (extracted preamplifier, cell and bias), ``signoff/schematic.toml`` (schematic) and the block configurations, as each entry says.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The figures in the last column come from ``signoff run`` on ``signoff/narzcd.tom
      - medium
      - The ripple ramps span 6 mV about the quiet trip point in every range, the third range's ripple runs at 10 MHz only and it has no zout rows.
      - the wall time that ``.ci/run`` prints
-     - The whole CI took 1206 s of wall time on 8 cores in a fresh clone, under the 25 minutes that it is held to; the model bench's 16 runs are the largest single part (about 2500 core seconds).
+     - The whole CI took 1379 s of wall time on 8 cores in a fresh clone with the control block, under the 25 minutes that it is held to. The range-change bench through d_cosim had taken it to 1732 s; shorter holds in the range-change and delay benches, the configurations run side by side and the swapped-inputs fault aimed at the typical function row brought it back (design notes). The model bench's 16 runs are the largest single part (about 3200 core seconds in the first of those runs).
    * - L1
      - The input pair was drawn as three two-finger units a side in the order A B B A A B, whose centroids lie 0.39 um apart, although the script called it ABBA and the specification asks for a common-centroid pair.
      - medium
@@ -197,5 +197,5 @@ The reviewer found the control block's sequences sound: the reserved code keepin
    * - ready_margin
      - READY against the transistors: the RTL in Icarus through d_cosim drives the extracted core's static pins, through every change between the three ranges and a change of code
      - range_change bench, four corners, both common modes and both signs of the overdrive
-     - @REVIEWMARGIN@
+     - 1.29 to 1.61 us, least at ss_hot from the fast to the discontinuous range, where PB3 settles in 1.27 us. READY rises exactly 128 clock edges after every write and 130 after reset release.
 

@@ -51,7 +51,7 @@ Every combination of the static pins gives exactly one range. The discontinuous 
 
 ## Results
 
-The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 1206 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
+The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 1379 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
 
 | Row | Limit | Result | Bench, worst case | Status |
 |---|---|---|---|---|
@@ -70,8 +70,8 @@ The preamplifier, the cell and the bias block are drawn, and every row of `signo
 | Start-up | 0 errors | 0 | startup, every corner | met |
 | Model delay agreement | at most 15% | 1.54 to 10.1% | model, ss_cold, low-power, CM 0 | met |
 | Systematic trip point (own row) | -1 to +1 mV | -0.07 to +0.15 mV | offset with nominal devices, ss_hot, low-power, CM 0 | met |
-| Settling after a range change, six changes (own row) | at most 2 us | @SETTLE@ | range_change, ss_hot, fast to discontinuous | met |
-| READY after OUT is valid, six changes and a code change (own row) | at least 0 us | @MARGIN@ | range_change, ss_hot, fast to discontinuous | met |
+| Settling after a range change, six changes (own row) | at most 2 us | 0.95 to 1.27 us | range_change, ss_hot, fast to discontinuous | met |
+| READY after OUT is valid, six changes and a code change (own row) | at least 0 us | 1.29 to 1.61 us | range_change, ss_hot, fast to discontinuous | met |
 | Share of the poly loads in the noise at 1 MHz (own row, tt) | at least 3% | 13.4 to 15.3% | noise, fast range, CM 0 | met |
 
 The discontinuous range has own rows with the limits that the specification sets for each range, and its own delay, current and hysteresis rows. All run in `signoff/narzcd.toml` on the extracted core at code 0 unless the row names a code.
@@ -89,7 +89,7 @@ The discontinuous range has own rows with the limits that the specification sets
 | Start-up | 0 errors | 0 | startup, every corner | met |
 | Model delay agreement | at most 15% | not built | model | open |
 
-The model's discontinuous range comes with the drawn second stage, so `model_delay_dcm` stands in `signoff/pending`. The zout rows judge the negative-capacitance cell, which is off in the discontinuous range, so they run in the fast and low-power ranges only. The range_change row runs every change between the three ranges in one run and prints the glitch of OUT after each. OUT glitches for at most 27.8 ns (ss_hot, +10 mV, CM 0 V, fast to discontinuous range) and is valid again well inside the settling time.
+The model's discontinuous range comes with the drawn second stage, so `model_delay_dcm` stands in `signoff/pending`. The zout rows judge the negative-capacitance cell, which is off in the discontinuous range, so they run in the fast and low-power ranges only. The range_change row runs every change between the three ranges in one run and prints the glitch of OUT after each. OUT glitches for at most 28.0 ns (ss_hot, +10 mV, CM 0 V, fast to discontinuous range) and is valid again well inside the settling time. The control block drives the static pins in that run, and READY rises 1.29 us or more after OUT and the bias lines have settled.
 
 | Hysteresis (mV), extracted core | Code 1 | Code 2 | Code 3 | Nominal at the corner's temperature |
 |---|---|---|---|---|
@@ -162,7 +162,7 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | `make logic` | the control block's self-checking bench and reset test in Icarus |
 | `make flow` | the control block through the OpenROAD flow into `build/flow`, with its slack, routing violations and idle current |
 
-`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1206 s of wall time on 8 cores.
+`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1379 s of wall time on 8 cores, with the configurations run side by side.
 
 ## Control block
 

@@ -96,8 +96,8 @@ Unless a row says otherwise, the figures come from the signoff run of signoff/na
 | Decision errors on a zero-crossing waveform | | 0 | 0 | 0 | | 0 | rows function and function_typical, extracted core |
 | Decision errors, discontinuous range | the same waveform at code 0, and a ramp with 4 mVpp of 20 MHz ringing at code 2 | 0 | 0 | 0 | | own row, 0 | row function_dcm, extracted core |
 | Decision errors after a supply ramp | 10 us and 100 ns ramps, every range | 0 | 0 | 0 | | 0 | rows startup and startup_dcm, extracted core |
-| Settling after a change of range | 10 mV overdrive either way, the six changes | @SMIN@ | @STT@ | @SMAX@ | us | own row, at most 2 | row range_change, extracted core |
-| READY after OUT is valid | the six changes and a code change, narzcd_ctrl at 50 MHz | @MMIN@ | @MTT@ | @MMAX@ | us | own row, at least 0 | row ready_margin, extracted core, controller RTL in Icarus |
+| Settling after a change of range | 10 mV overdrive either way, the six changes | 0.058 | 1.151 | 1.268 | us | own row, at most 2 | row range_change, extracted core |
+| READY after OUT is valid | the six changes and a code change, narzcd_ctrl at 50 MHz | 1.292 | 1.409 | 1.611 | us | own row, at least 0 | row ready_margin, extracted core, controller RTL in Icarus |
 | Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.46 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
 | Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 94.1 / 68.0 | | uV rms | | bench noise, extracted core, estimate from .noise |
 | Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 62 | | fF | | bench model, block run, extracted core |
@@ -198,24 +198,27 @@ At the same reference the cell takes 0.72 ns off the delay for 10 uA of supply c
 
 ## Range change
 
-FAST, DCM, HYS1 and HYS0 are static, and a change of range moves every bias current. OUT is not valid until the bias lines PB1 to PB3 have settled. The range_change bench holds the input 10 mV past the trip point of the range with the least margin, in either direction, and lets `narzcd_ctrl` make all six changes between the three ranges in one run (low-power, fast, discontinuous at code 0, code 3, low-power, discontinuous, fast, low-power), one write every 4 us. The controller's RTL runs in Icarus through ngspice's d_cosim on a 50 MHz clock with 1 ns edges, and bridges with 0.5 ns edges drive the pins from its outputs. The bench reports the time from the pins' 50% point until OUT and every bias line stay within their final bands (OUT within 10% of the rails, each line within 2 mV), the glitch of OUT after each change, and READY's margin, the time from that settled instant to READY's rise.
+FAST, DCM, HYS1 and HYS0 are static, and a change of range moves every bias current. OUT is not valid until the bias lines PB1 to PB3 have settled. The range_change bench holds the input 10 mV past the trip point of the range with the least margin, in either direction, and lets `narzcd_ctrl` make all six changes between the three ranges in one run (low-power, fast, discontinuous at code 0, code 3, low-power, discontinuous, fast, low-power), one write every 3 us. The controller's RTL runs in Icarus through ngspice's d_cosim on a 50 MHz clock with 1 ns edges, and bridges with 0.5 ns edges drive the pins from its outputs. The bench reports the time from the pins' 50% point until OUT and every bias line stay within their final bands (OUT within 10% of the rails, each line within 2 mV), the glitch of OUT after each change, and READY's margin, the time from that settled instant to READY's rise.
 
 | Corner | Low-power to fast (us) | Fast to discontinuous (us) | Discontinuous to low-power (us) | Low-power to discontinuous (us) | Discontinuous to fast (us) | Fast to low-power (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.066 | 1.143 to 1.150 | 0.413 to 0.415 | 0.988 to 0.990 | 0.078 | 0.600 to 0.602 |
-| ss_cold | 0.058 to 0.059 | 0.982 to 0.986 | 0.381 to 0.383 | 0.820 to 0.821 | 0.063 to 0.064 | 0.508 to 0.509 |
-| ss_hot | 0.083 | 1.263 to 1.268 | 0.481 to 0.483 | 1.077 to 1.079 | 0.093 | 0.688 to 0.692 |
-| ff_cold | 0.058 | 0.949 to 0.953 | 0.295 to 0.297 | 0.826 to 0.827 | 0.074 | 0.486 to 0.488 |
+| tt | 0.066 | 1.145 to 1.151 | 0.413 to 0.414 | 0.989 to 0.991 | 0.079 | 0.600 to 0.603 |
+| ss_cold | 0.058 to 0.059 | 0.983 to 0.987 | 0.382 to 0.383 | 0.820 to 0.821 | 0.064 to 0.065 | 0.508 to 0.509 |
+| ss_hot | 0.083 | 1.263 to 1.268 | 0.481 to 0.483 | 1.078 to 1.081 | 0.093 | 0.689 to 0.692 |
+| ff_cold | 0.058 | 0.949 to 0.954 | 0.295 to 0.296 | 0.824 to 0.826 | 0.075 | 0.486 to 0.488 |
 
 The figures come from the signoff run of signoff/narzcd.toml, row range_change (extracted core), over both common modes and both signs of the overdrive. The change of code from 0 to 3 in the discontinuous range moves neither OUT nor a bias line.
 
 | Corner | Least READY margin (us) | Change | READY after the write (us) |
 |---|---|---|---|
-@READYTABLE@
+| tt | 1.409 | fast to discontinuous | 2.561 |
+| ss_cold | 1.573 | fast to discontinuous | 2.561 |
+| ss_hot | 1.292 | fast to discontinuous | 2.561 |
+| ff_cold | 1.606 | fast to discontinuous | 2.561 |
 
 READY rises on the 128th clock edge after each write, 2.56 us plus the 1 ns from the clock's 50% point to the flip-flop's output, and 130 edges after reset release. Its margin is least where the settling is longest, into the discontinuous range, and stays above 1.2 us at every corner (row ready_margin, extracted core, controller RTL in Icarus).
 
-The changes into the discontinuous range are the slow ones at every corner, and PB3 sets them: its discontinuous leg is two mirror units in series, about 1/6 uA, against about 1.4 pF of tail gates. A change that lowers the preamplifier's current makes OUT glitch while the tail still carries the higher current and its load has already switched: with +10 mV at CM 0 V, OUT is wrong for up to 27.8 ns after a change from the fast to the discontinuous range and 11.7 ns after one to the low-power range (ss_hot), and for 11.9 ns at tt. OUT must therefore be ignored for the settling time after any change of the range pins.
+The changes into the discontinuous range are the slow ones at every corner, and PB3 sets them: its discontinuous leg is two mirror units in series, about 1/6 uA, against about 1.4 pF of tail gates. A change that lowers the preamplifier's current makes OUT glitch while the tail still carries the higher current and its load has already switched: with +10 mV at CM 0 V, OUT is wrong for up to 28.0 ns after a change from the fast to the discontinuous range and 12.3 ns after one to the low-power range (ss_hot), and for 11.7 ns at tt. OUT must therefore be ignored for the settling time after any change of the range pins.
 
 ## Control block
 
