@@ -157,7 +157,7 @@ The figures in the last column come from ``signoff run`` on ``signoff/narzcd.tom
      - medium
      - The ripple ramps span 6 mV about the quiet trip point in every range, the third range's ripple runs at 10 MHz only and it has no zout rows.
      - the wall time that ``.ci/run`` prints
-     - The whole CI took 1379 s of wall time on 8 cores in a fresh clone with the control block, under the 25 minutes that it is held to. The range-change bench through d_cosim had taken it to 1732 s; shorter holds in the range-change and delay benches, the configurations run side by side and the swapped-inputs fault aimed at the typical function row brought it back (design notes). The model bench's 16 runs are the largest single part (about 3200 core seconds in the first of those runs).
+     - Not met with the control block. The range-change bench through d_cosim took the whole CI to 1732 s of wall time on 8 cores. Shorter holds in the range-change and delay benches and the configurations run side by side brought it to 1604 s in a fresh clone, 27 minutes against the 25 that it is held to, and it stands open in ``signoff/pending``. Aiming the swapped-inputs fault at the typical function row gave 1379 s, but narrowed the fault to one corner and was taken back (design notes). The model bench's 16 runs are the largest single part (about 3200 core seconds).
    * - L1
      - The input pair was drawn as three two-finger units a side in the order A B B A A B, whose centroids lie 0.39 um apart, although the script called it ABBA and the specification asks for a common-centroid pair.
      - medium

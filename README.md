@@ -51,12 +51,12 @@ Every combination of the static pins gives exactly one range. The discontinuous 
 
 ## Results
 
-The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 1379 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
+The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 1604 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
 
 | Row | Limit | Result | Bench, worst case | Status |
 |---|---|---|---|---|
 | Fast-range delay | at most 8 ns | 3.65 to 5.02 ns | delay, ss_hot, CM 0.3 | met |
-| Low-power-range delay | at most 40 ns | 16.18 to 21.49 ns | delay, ss_cold, CM 0 | met |
+| Low-power-range delay | at most 40 ns | 16.20 to 21.52 ns | delay, ss_cold, CM 0 | met |
 | Fast-range delay at typical (stretch) | 5 ns | 4.27 to 4.29 ns | delay, tt, CM 0 | met |
 | Fast-range supply current | at most 360 uA | 230.2 uA | idd, tt, CM 0 | met |
 | Low-power supply current | at most 60 uA | 50.6 uA | idd, tt, CM 0 | met |
@@ -68,7 +68,7 @@ The preamplifier, the cell and the bias block are drawn, and every row of `signo
 | Function at typical | 0 errors | 0 | function, tt | met |
 | Function | 0 errors | 0 | function, every corner | met |
 | Start-up | 0 errors | 0 | startup, every corner | met |
-| Model delay agreement | at most 15% | 1.54 to 10.1% | model, ss_cold, low-power, CM 0 | met |
+| Model delay agreement | at most 15% | 1.54 to 10.2% | model, ss_cold, low-power, CM 0 | met |
 | Systematic trip point (own row) | -1 to +1 mV | -0.07 to +0.15 mV | offset with nominal devices, ss_hot, low-power, CM 0 | met |
 | Settling after a range change, six changes (own row) | at most 2 us | 0.95 to 1.27 us | range_change, ss_hot, fast to discontinuous | met |
 | READY after OUT is valid, six changes and a code change (own row) | at least 0 us | 1.29 to 1.61 us | range_change, ss_hot, fast to discontinuous | met |
@@ -162,7 +162,7 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | `make logic` | the control block's self-checking bench and reset test in Icarus |
 | `make flow` | the control block through the OpenROAD flow into `build/flow`, with its slack, routing violations and idle current |
 
-`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1379 s of wall time on 8 cores, with the configurations run side by side.
+`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1604 s of wall time on 8 cores, with the configurations run side by side. That is over the 25 minutes that CI is held to, and it stands open in `signoff/pending`.
 
 ## Control block
 

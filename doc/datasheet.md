@@ -75,8 +75,8 @@ Unless a row says otherwise, the figures come from the signoff run of signoff/na
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
 | Delay, fast range | 10 mV overdrive | 3.65 | 4.29 | 5.02 | ns | at most 8, and 5 at tt (stretch) | rows delay_fast and delay_fast_typical, extracted core |
-| Delay, low-power range | 10 mV overdrive | 16.18 | 18.62 | 21.49 | ns | at most 40 | row delay_low, extracted core |
-| Delay, discontinuous range | 10 mV overdrive, codes 0 and 3, each direction from its own trip point | 37.76 | 45.98 | 52.50 | ns | own row, at most 100 | row delay_dcm, extracted core |
+| Delay, low-power range | 10 mV overdrive | 16.20 | 18.64 | 21.52 | ns | at most 40 | row delay_low, extracted core |
+| Delay, discontinuous range | 10 mV overdrive, codes 0 and 3, each direction from its own trip point | 37.77 | 45.99 | 52.52 | ns | own row, at most 100 | row delay_dcm, extracted core |
 | Supply current, fast range | 50 mV overdrive, IBIAS included | | 230.2 | | uA | at most 360 at tt | row idd_fast, extracted core |
 | Supply current, low-power range | 50 mV overdrive, IBIAS included | | 50.6 | | uA | at most 60 at tt | row idd_low, extracted core |
 | Supply current, discontinuous range | 50 mV overdrive, IBIAS included, either FAST | | 23.7 | | uA | own row, at most 30 at tt | row idd_dcm, extracted core |
@@ -101,7 +101,7 @@ Unless a row says otherwise, the figures come from the signoff run of signoff/na
 | Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.46 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
 | Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 94.1 / 68.0 | | uV rms | | bench noise, extracted core, estimate from .noise |
 | Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 62 | | fF | | bench model, block run, extracted core |
-| Model delay error | 10 mV overdrive, fast and low-power ranges | 1.54 | 6.48 | 10.10 | % | at most 15 | row model_delay, model against extracted core |
+| Model delay error | 10 mV overdrive, fast and low-power ranges | 1.54 | 6.48 | 10.22 | % | at most 15 | row model_delay, model against extracted core |
 | Preamplifier gain | cell and second stage as load, fast and low-power ranges | 4.53 | 4.66 | 6.25 | | own row, at least 4.5 | signoff/preamp.toml, row preamp_gain, extracted preamplifier, the rest schematic |
 | Preamplifier gain, discontinuous range | second stage as load, either FAST | 3.92 | 3.92 | 5.01 | | own row, at least 4.5 (open) | signoff/preamp.toml, row preamp_gain_dcm, extracted preamplifier, the rest schematic |
 | Preamplifier bandwidth, fast range | 3 dB | 127 | 162 | 206 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
@@ -287,14 +287,14 @@ The model bench (`tools/model_bench.py`, bench model in signoff/narzcd.toml) run
 
 | Corner | Fast range (%) | Low-power range (%) |
 |---|---|---|
-| tt | 6.39 to 6.48 | 1.58 to 1.72 |
-| ss_cold | 8.95 to 9.11 | 9.82 to 10.10 |
+| tt | 6.39 to 6.48 | 1.69 to 1.72 |
+| ss_cold | 8.94 to 9.11 | 9.95 to 10.22 |
 | ss_hot | 5.94 to 6.16 | 1.54 to 2.15 |
-| ff_cold | 6.61 to 6.63 | 2.42 to 2.80 |
+| ff_cold | 6.61 to 6.63 | 2.31 to 2.69 |
 
 These are from the signoff run of signoff/narzcd.toml, row model_delay, with the model fitted at each corner and compared with the extracted core, at both common modes. The specification's limit is 15%.
 
-The model's rising delay is 0.8 to 9.1% shorter than the transistors' everywhere, and most in the fast range. Its falling delay is within 4.4% either way, except in the low-power range at ss_cold, where it is 9.9 to 10.1% shorter (19.32 against 21.49 ns at CM 0 V).
+The model's rising delay is 0.8 to 9.1% shorter than the transistors' everywhere, and most in the fast range. Its falling delay is within 4.4% either way, except in the low-power range at ss_cold, where it is 9.9 to 10.2% shorter (19.32 against 21.52 ns at CM 0 V).
 
 ## Layout
 

@@ -255,7 +255,7 @@ The FAST edge couples into PB1 before the pin reaches its 50% point, so the rest
 ### CI time with the control block
 The first whole CI run with the control block took 1732 s, over the 25 minutes that CI is held to. The range-change bench had grown from about 32 to 68 s a run (a 31 us transient with the clock's edges as breakpoints, 16 runs), and every configuration ran after the other. The holds between writes went from 4 to 3 us, which still leaves READY 0.44 us high before the next write and shows any signal that has not settled by 3 us. The delay bench's holds went from 20 to 4, 10, 10 and 10 times the range's limit, since the run starts at rest: the delays at tt moved by at most 0.02 ns (signoff sim of the delay bench), and the model bench's delay runs, which use the same deck, shortened with them. The configurations now run side by side in `make signoff`. A larger time step in the range-change transient saved only 9% and was left out.
 
-With these changes the second run took 1603 s, with the flow stopped early (next note). The swapped-inputs fault reruns the function row at the four corners one corner at a time, about 4.4 minutes with half the cores idle. Aimed at function_typical, the same bench at tt, it took 88 s and the whole run 1379 s, but that narrows what the fault shows from four corners to one, so the fault aims at the function row again and the wall time stands open in `signoff/pending`.
+With these changes the second run took 1603 s, with the flow stopped early (next note). The swapped-inputs fault reruns the function row at the four corners one corner at a time, about 4.4 minutes with half the cores idle. Aimed at function_typical, the same bench at tt, it took 88 s and the whole run 1379 s, but that narrows what the fault shows from four corners to one, so the fault aims at the function row again. With it the whole run took 1604 s in a fresh clone, and the wall time stands open in `signoff/pending`.
 
 ### The flow under a parallel make
 With the configurations run by `make --jobs --keep-going`, the flow's own `make` inherited both flags through MAKEFLAGS, ran its steps out of order and stopped on "No rule to make target 2_1_floorplan.sdc". `flow/run.sh` clears the calling make's flags before it starts the flow.

@@ -27,7 +27,7 @@ The bench writes two decks into its run folder. `blocks.sp` holds fixtures side 
 
 ## Delay agreement
 
-The bench then runs the delay bench's stimulus (`benches/delay.ctl`, with its own trip search) on the transistors and on the model, and prints `delay_error_pct`. For each direction the error is (model delay - transistor delay) / transistor delay, and the figure is 100 times the larger absolute value of the two. A model that is too fast fails exactly as one that is too slow, and an error in the direction that is not the worst is still seen. The locked row `model_delay` holds it to 15% at every corner, in the fast and low-power ranges and at both common modes. The last CI run gave 1.54 to 10.1% (signoff run of `signoff/narzcd.toml`, extracted preamplifier, cell and bias), with the model's rising delay 0.8 to 9.1% short everywhere and its falling delay within 4.4% either way, except in the low-power range at ss_cold, where it is 9.9 to 10.1% short.
+The bench then runs the delay bench's stimulus (`benches/delay.ctl`, with its own trip search) on the transistors and on the model, and prints `delay_error_pct`. For each direction the error is (model delay - transistor delay) / transistor delay, and the figure is 100 times the larger absolute value of the two. A model that is too fast fails exactly as one that is too slow, and an error in the direction that is not the worst is still seen. The locked row `model_delay` holds it to 15% at every corner, in the fast and low-power ranges and at both common modes. The last CI run gave 1.54 to 10.2% (signoff run of `signoff/narzcd.toml`, extracted preamplifier, cell and bias), with the model's rising delay 0.8 to 9.1% short everywhere and its falling delay within 4.4% either way, except in the low-power range at ss_cold, where it is 9.9 to 10.2% short.
 
 ## Supply ripple
 
