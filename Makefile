@@ -10,11 +10,11 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/narzcd_*
 
 OPENVAF ?= openvaf
 
-.PHONY: sim test pytest signoff cell-effect layout pictures model logic flow $(SIGNOFF_RUNS)
+.PHONY: sim test pytest signoff cell-effect layout macro pictures model logic flow $(SIGNOFF_RUNS)
 
 # fast-range delay at the typical corner, both common modes; the low-power
 # row's line is left out, since only the fast range runs here
-sim: layout
+sim: macro
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/narzcd.toml delay $(FAST_TT) > build/sim.log; status=$$?; \
 	grep -v '^row delay_low' build/sim.log; exit $$status
@@ -26,7 +26,7 @@ pytest:
 
 # the configurations run side by side, so that the small ones fill the cores that the long
 # model runs leave; every one runs even after another fails, and prints its verdict when done
-signoff: layout model
+signoff: macro model
 	@$(MAKE) --no-print-directory --keep-going --jobs --output-sync=target $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:
@@ -34,7 +34,7 @@ $(SIGNOFF_RUNS): signoff-%:
 
 # delay and supply current at tt with the negative-capacitance cell working, and
 # held off with the reference raised step by step
-cell-effect: layout
+cell-effect: macro
 	$(SIGNOFF) sim signoff/narzcd.toml delay $(FAST_TT)
 	$(SIGNOFF) sim signoff/narzcd.toml delay_cell_off $(FAST_TT) --at iref_ua=10,12,14,16
 	$(PYTHON) tools/cell_effect.py build/signoff/narzcd.sim.delay/spec/delay build/signoff/narzcd.sim.delay_cell_off/spec/delay_cell_off
@@ -57,9 +57,17 @@ build/model/narzcd.osdi: model/narzcd.va
 # drawn blocks, one Magic script each, written to build/layout
 layout: $(LAYOUTS)
 
-# pictures of the drawn blocks for the documents
-pictures: layout
-	$(PYTHON) tools/layout_png.py $(LAYOUTS) --out doc/img
+# the macro from the drawn blocks, its LEF, and its top-level wiring against the budget
+macro: layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/narzcd.tcl </dev/null
+	@test -f build/layout/narzcd.gds && test -f build/layout/narzcd.lef || { echo "error: the macro script wrote no GDS or LEF"; exit 1; }
+	$(SIGNOFF) extract signoff/macro.toml
+	$(SIGNOFF) extract signoff/macro.toml sky130_fd_sc_hd__inv_2
+	$(PYTHON) tools/macro_wiring.py
+
+# pictures of the drawn blocks and the macro for the documents
+pictures: macro
+	$(PYTHON) tools/layout_png.py $(LAYOUTS) build/layout/narzcd.gds --out doc/img
 
 # always redrawn: a planted fault patches a script in a copy of the project
 build/layout/%.gds: layout/%.tcl FORCE
@@ -74,7 +82,7 @@ CURVES := build/curves
 
 # datasheet curves at tt, recorded in doc/data: offset of every mismatch sample,
 # then the preamplifier's gain (fast and low-power), output impedance and the trip points of each hysteresis code with nominal devices
-curves: layout
+curves: macro
 	$(SIGNOFF) sim signoff/narzcd.toml offset --corner tt --samples 40 --at fast=0,1 --at dcm=0 --at vcm=0.0,0.3 --out $(CURVES)/offset
 	$(PYTHON) tools/curves.py offset $(CURVES)/offset --config signoff/narzcd.toml --fast 0,1 --vcm 0.0,0.3 \
 		--csv doc/data/offset_tt.csv --summary doc/data/offset_tt_summary.csv
@@ -94,13 +102,19 @@ plots:
 .PHONY: sweeps
 
 SWEEPS := build/sweeps
-SWEEP_RUNS := --corner tt,ss_hot --at fast=0,1 --at vcm=0.0
+SWEEP_RUNS := --corner tt,ss_hot --at vcm=0.0
+# the fast and low-power ranges, then the discontinuous range at hysteresis code 0
+SWEEP_RANGES := --at fast=0,1 --at dcm=0
+SWEEP_DCM := --at fast=0 --at dcm=1
 
-# the fitted model swept over overdrive, input slope and ripple frequency at tt and ss_hot,
-# with the extracted transistors' ripple shift at 10 and 50 MHz beside it
-sweeps: layout model
-	$(SIGNOFF) sim signoff/narzcd.toml sweeps $(SWEEP_RUNS) --out $(SWEEPS)/model
-	$(SIGNOFF) sim signoff/narzcd.toml ripple $(SWEEP_RUNS) --at dcm=0 --at fripple=10e6,50e6 --out $(SWEEPS)/ripple
-	$(PYTHON) tools/model_sweeps.py collect $(SWEEPS)/model $(SWEEPS)/ripple --config signoff/narzcd.toml \
-		--corners tt,ss_hot --fast 0,1 --vcm 0.0 --fripple 10e6,50e6 --out doc/data
+# the fitted model swept over overdrive, input slope and ripple frequency at tt and ss_hot in the
+# three ranges, with the extracted transistors' ripple shift at 10 and 50 MHz beside it
+sweeps: macro model
+	$(SIGNOFF) sim signoff/narzcd.toml sweeps $(SWEEP_RUNS) $(SWEEP_RANGES) --out $(SWEEPS)/model
+	$(SIGNOFF) sim signoff/narzcd.toml sweeps $(SWEEP_RUNS) $(SWEEP_DCM) --out $(SWEEPS)/model_dcm
+	$(SIGNOFF) sim signoff/narzcd.toml ripple $(SWEEP_RUNS) $(SWEEP_RANGES) --at fripple=10e6,50e6 --out $(SWEEPS)/ripple
+	$(SIGNOFF) sim signoff/narzcd.toml ripple $(SWEEP_RUNS) $(SWEEP_DCM) --at fripple=10e6,50e6 --out $(SWEEPS)/ripple_dcm
+	$(PYTHON) tools/model_sweeps.py collect --model $(SWEEPS)/model $(SWEEPS)/model_dcm \
+		--ripple $(SWEEPS)/ripple $(SWEEPS)/ripple_dcm --config signoff/narzcd.toml \
+		--corners tt,ss_hot --ranges fast,low,dcm --vcm 0.0 --fripple 10e6,50e6 --out doc/data
 	$(PYTHON) tools/plots.py doc/data/sweep_*.csv --out doc/img

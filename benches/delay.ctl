@@ -17,8 +17,10 @@ set trip_rate = 1e3
 
 * steps: up from 50 mV below the rising trip, then down from 50 mV above the falling one
 * the run starts at rest, so the first hold only carries the supply average; the others
-* give each decision and the recovery before the next step ten times the range's limit
-let t1 = 4*limit
+* give each decision and the recovery before the next step ten times the range's limit,
+* since PB3 recovers slowly in the low-power and discontinuous ranges and a delay of
+* several limits (the macro's strap fault) must still be measured
+let t1 = 2*limit
 let t2 = t1 + 10*limit
 let t3 = t2 + 10*limit
 let tstop = t3 + 10*limit

@@ -18,20 +18,29 @@ let half = vddv/2
 * nominal steps at 300 K for codes 1 to 3, in mV
 set nominal = ( 5 10 17 )
 
-* trip points of each code: a coarse ramp wide enough for code 3 hot, then 1 mV/us over both of them
+* trip points of each code: a coarse ramp from 40 mV below to 20 mV above the common mode, wide
+* enough for code 3 hot, then 1 mV/us over 2 mV either side of each trip point and ten times faster
+* between them
 set ups = ( )
 set downs = ( )
 foreach code 0 1 2 3
   alterparam hys = $code
   reset
-  set trip_centre = 0
-  set trip_span = 80m
+  unset trip_gap
+  set trip_centre = -10m
+  set trip_span = 60m
   set trip_rate = 1e4
+  set trip_resolution = 0.5m
   .include trip.ctl
-  let fine_span = 6m + $trip_up - $trip_down
+  let fine_gap = $trip_up - $trip_down
+  let fine_span = 4m + fine_gap
+  if fine_gap gt 1m
+    set trip_gap = "$&fine_gap"
+  end
   set trip_centre = $trip_mid
   set trip_span = "$&fine_span"
   set trip_rate = 1e3
+  set trip_resolution = 20u
   .include trip.ctl
   set ups = ( $ups $trip_up )
   set downs = ( $downs $trip_down )

@@ -11,14 +11,17 @@ vinp sp 0 pwl(0 {vcm} 1 {vcm})
 set num_threads=1
 let half = vddv/2
 
-* coarse ramp wide enough for a 7 sigma offset, then 1 mV/us across it
+* coarse ramp over 20 mV either way, about 8 sigma of the offset at tt (2.3 mV, largest sample
+* 7.0 mV), then 1 mV/us over 1.5 mV either side of its trip point
 set trip_centre = 0
-set trip_span = 60m
+set trip_span = 40m
 set trip_rate = 1e4
+set trip_resolution = 0.5m
 .include trip.ctl
 set trip_centre = $trip_mid
-set trip_span = 6m
+set trip_span = 3m
 set trip_rate = 1e3
+set trip_resolution = 20u
 .include trip.ctl
 
 let offset = $trip_mid*1e3

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had read only the specification, the locked rows and the plan. Their findings R1 to R5 were fixed in the plan. A second reading of the plan and the specification gave the cases S1 to S3. The first circuit led to a revised plan (switched preamplifier loads, an output stage biased from PB3, a lighter second stage), which a reviewer with no part in it read again and worked by hand, giving R6 to R10. T1 is a row added with the revision. The third range, its hysteresis and the control block were read once more by a reviewer with no part in them, giving R11 to R15, and a review of the drawn core gave L1. The last section lists the control block's rows. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and what the circuit showed. In the column "First circuit" the figures are schematic, from ``signoff run`` on the first circuit. In the column "Revision" they come from ``signoff run`` on ``signoff/narzcd.toml`` (extracted preamplifier, cell and bias), ``signoff/schematic.toml`` (schematic) and the block configurations, as each entry says.
+The plan was reviewed before any circuit was designed, by reviewers who had read only the specification, the locked rows and the plan. Their findings R1 to R5 were fixed in the plan. A second reading of the plan and the specification gave the cases S1 to S3. The first circuit led to a revised plan (switched preamplifier loads, an output stage biased from PB3, a lighter second stage), which a reviewer with no part in it read again and worked by hand, giving R6 to R10. T1 is a row added with the revision. The third range, its hysteresis and the control block were read once more by a reviewer with no part in them, giving R11 to R15, and a review of the drawn core gave L1. A review of the plan for the second stage, the output stage and the macro gave R16 to R20. The last section lists the control block's rows. Each row below gives the failing case, its severity, the fix, the test or run that covers it, and what the circuit showed. In the column "First circuit" the figures are schematic, from ``signoff run`` on the first circuit. In the column "Revision" they come from ``signoff run`` on ``signoff/narzcd.toml`` (extracted preamplifier, cell and bias), ``signoff/schematic.toml`` (schematic) and the block configurations, as each entry says.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +164,52 @@ The figures in the last column come from ``signoff run`` on ``signoff/narzcd.tom
      - Two rows of single fingers, A B B A A B over B A A B B A with a dummy at each end of a row. The preamplifier's and the bias block's scripts compute the centroid of each matched group from their own placement and stop the build when they differ by more than the group's count allows.
      - ``make layout`` (the scripts' own checks), LVS of ``signoff/preamp.toml``, the crossed-strap fault
      - The pair's centroids coincide to the grid. The load groups, 13 and 7 units a side in one row, are 0.145 and 0.167 um apart, which is one pitch over the count, the least an odd count allows. Every bias leg lies within half a pitch over its count of the reference's centroid.
+
+Drawn core and macro
+--------------------
+
+The figures in the last column come from the extracted layout: ``make macro``, ``signoff run`` on ``signoff/macro.toml``, ``signoff/stage2.toml`` and ``signoff/outstage.toml``, and ``signoff sim`` of single benches on ``signoff/narzcd.toml``, which simulates the flat extracted macro, as each entry says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 22 16 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Drawn core
+   * - R16
+     - ``spice/narzcd.spice`` held eight ideal capacitors as wire loads, so LVS of the macro against it could never match.
+     - high
+     - The wire loads leave ``spice/narzcd.spice`` once the macro is drawn, and ``signoff/narzcd.toml`` lists ``narzcd`` with the macro's layout, so that every row simulates the flat extracted macro. The leaf blocks stay listed for the model bench.
+     - LVS of ``narzcd`` in ``signoff/macro.toml`` and ``signoff/narzcd.toml``, every row of ``signoff/narzcd.toml``
+     - LVS of the macro matches, and ``spice/narzcd.spice`` holds the six blocks and the kit inverter only. The second stage and the output stage lost their own Ctail and Cmirror. On the flat macro the fast-range delay at tt is 5.15 ns (signoff sim of the delay bench), against 4.86 ns with the drawn blocks and no top-level wiring.
+   * - R17
+     - A planted fault that crosses OP and OM at the second stage makes OUT high at the foot of the trip ramp, and ``trip.ctl`` stops the run with an error, which is no catch.
+     - high
+     - The macro's fault exchanges the FAST and DCM pins on their straps, in the script and the netlist alike, so LVS still matches and FAST high runs the discontinuous range.
+     - ``macro_delay_fast`` in ``signoff/macro.toml`` and its fault ``fast_dcm_straps``
+     - The row is met and the fault is caught on its figure (signoff run of ``signoff/macro.toml``). The second stage's own fault swaps its pair's gates, and its row gives the stage the rest of the hold when X moves the wrong way, so that fault is also caught on a figure (29.4 to 30.2 ns against 1.5 ns).
+   * - R18
+     - With the cell and the second stage to one side of the preamplifier, OP would cross the whole block and OM need an equal detour, about 60 um or 7 fF each.
+     - medium
+     - The cell and the second stage sit on the preamplifier's axis, and OP and OM run as mirror images. The script measures both routes from its own wires and stops when they differ.
+     - the macro script's route check, the wiring that ``make macro`` prints
+     - Routes equal on every metal (79.9 um of metal 4 each), wiring 9.07 and 8.97 fF, 1.2% apart but over the 6 fF budget, since the preamplifier's outputs leave it at its load heads, 23.4 um off the axis. The first routes up the preamplifier's two ends let OM alone cross its OUT line (0.205 fF from OUT into OM), which peaked the zout bench's gain by 2.33 dB at ss_hot. The kept routes cross it alike (0.111 and 0.117 fF) and show no peaking. The misses stand open in ``signoff/pending``.
+   * - R19
+     - The CPU plan took its saving from trip searches that are a small part of the time, and left out the new block configurations and the macro's serial steps.
+     - medium
+     - The model bench fits only the range that its row names, the delay bench's first hold is shorter, the offset and hysteresis searches are shorter, and the small configurations run beside ``signoff/narzcd.toml``.
+     - the wall time that ``.ci/run`` prints
+     - See the wall time in ``signoff/pending`` or the README. The offset runs went from 2112 to 525 time points and the hysteresis runs from 8352 to 3267, with the figures unchanged within the old step (signoff sim at the four corners).
+   * - R20
+     - A second-stage pair in one row A B B A B A A B cannot share one diffusion, and drawn apart it adds junction on X.
+     - low
+     - The pair is drawn in two rows, A B B A over B A A B.
+     - the second stage's centroid and column checks, the stage2_x row
+     - Centroids equal to the grid. A B B A over A B B A has equal centroids too, so the script also checks that every column holds one finger of each device. The two-row pair's extra drain strip costs 0.045 ns of fast-range delay at ss_hot, while the drawn stage as a whole costs 0.56 ns against its schematic, over the 0.3 ns allowed, and stands open in ``signoff/pending``.
 
 Control block
 -------------

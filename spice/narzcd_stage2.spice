@@ -17,8 +17,4 @@ XMP2 X OM tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=
 * the output stage's nmos is one such finger
 XMN1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMN2 X mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-
-* wire loads
-Ctail tail VSS 5f
-Cmirror mirror VSS 3f
 .ends narzcd_stage2

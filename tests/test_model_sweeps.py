@@ -129,11 +129,12 @@ def run_results(scale):
             for name, sweep in model_sweeps.SWEEPS.items()}
 
 
-def write_run(folder, corner, fast, scale, failures=()):
-    run = folder / f"{corner}_fast_{fast:.1f}_vcm_0.0"
+def write_run(folder, corner, fast, dcm, scale, failures=()):
+    run = folder / f"{corner}_dcm_{dcm:.1f}_fast_{fast:.1f}_vcm_0.0"
     run.mkdir(parents=True)
     shutil.copy(CASES / "cells.spice", run)
-    comment = (f"bench sweeps at {corner} ({MODEL_CONDITIONS[corner]}), fast {fast:g}, vcm 0.0 V, "
+    selection = f"dcm {dcm:g} hys 0, fast {fast:g}" if dcm else f"fast {fast:g}"
+    comment = (f"bench sweeps at {corner} ({MODEL_CONDITIONS[corner]}), {selection}, vcm 0.0 V, "
                f"Verilog-A model fitted to the run's own block runs")
     for name, results in run_results(scale).items():
         results = [(point, failures[0] if (name, point) in failures[1:] else result) for point, result in results]
@@ -181,11 +182,17 @@ def test_missing_run_table_fails(tmp_path):
 # collection
 
 FREQUENCIES = [10e6, 50e6]
+# FAST and DCM of each range as the Makefile runs it, and the folder that holds its runs
+RANGES = {"fast": (1.0, 0.0, ""), "low": (0.0, 0.0, ""), "dcm": (0.0, 1.0, "_dcm")}
+SCALES = {("tt", "fast"): 2, ("tt", "low"): 1, ("tt", "dcm"): 5,
+          ("ss_hot", "fast"): 4, ("ss_hot", "low"): 3, ("ss_hot", "dcm"): 6}
 
 
 def ripple_runs(folder, shifts):
-    for (corner, fast, frequency), shift in shifts.items():
-        run = folder / "spec" / "ripple" / f"{corner}_fast_{fast:.1f}_fripple_{frequency:.1f}_vcm_0.0"
+    for (corner, name, frequency), shift in shifts.items():
+        fast, dcm, part = RANGES[name]
+        run = (folder.with_name(folder.name + part) / "spec" / "ripple"
+               / f"{corner}_dcm_{dcm:.1f}_fast_{fast:.1f}_fripple_{frequency:.1f}_vcm_0.0")
         run.mkdir(parents=True)
         shutil.copy(CASES / "cells.spice", run)
         (run / "run.sp").write_text(f"* run at {CORNERS[corner]}\n.param MC_MM_SWITCH=0\n")
@@ -194,82 +201,106 @@ def ripple_runs(folder, shifts):
                                      else log.replace("shift_mv = {shift}\n", ""))
 
 
-def folders(tmp_path, failures=(), shifts=None):
+def folders(tmp_path, failures=(), shifts=None, failed_run=("tt", "fast")):
     model = tmp_path / "model"
-    scales = {("tt", 0.0): 1, ("tt", 1.0): 2, ("ss_hot", 0.0): 3, ("ss_hot", 1.0): 4}
-    for (corner, fast), scale in scales.items():
-        write_run(model / "spec" / "sweeps", corner, fast, scale, failures if (corner, fast) == ("tt", 1.0) else ())
+    for (corner, name), scale in SCALES.items():
+        fast, dcm, part = RANGES[name]
+        write_run(model.with_name("model" + part) / "spec" / "sweeps", corner, fast, dcm, scale,
+                  failures if (corner, name) == failed_run else ())
     if shifts is None:
-        shifts = {(corner, fast, f): 0.01 * scale + f / 1e10 for (corner, fast), scale in scales.items()
+        shifts = {(corner, name, f): 0.01 * scale + f / 1e10 for (corner, name), scale in SCALES.items()
                   for f in FREQUENCIES}
     ripple_runs(tmp_path / "ripple", shifts)
-    return model, tmp_path / "ripple"
+    return [model, tmp_path / "model_dcm"], [tmp_path / "ripple", tmp_path / "ripple_dcm"]
 
 
-def collect(model, ripple):
-    return model_sweeps.collect(model, ripple, "signoff/narzcd.toml", ["tt", "ss_hot"], [0.0, 1.0], [0.0], FREQUENCIES)
+def collect(model, ripple, ranges=("fast", "low", "dcm")):
+    return model_sweeps.collect(model, ripple, "signoff/narzcd.toml", ["tt", "ss_hot"], list(ranges), [0.0],
+                                FREQUENCIES)
 
 
 def test_collect_known_rows(tmp_path):
     written = collect(*folders(tmp_path))
     header, comment, rows = written["sweep_delay_overdrive.csv"]
-    assert header[:4] == ["corner", "fast", "vcm_v", "overdrive_mv"]
+    assert header[:5] == ["corner", "fast", "dcm", "vcm_v", "overdrive_mv"]
     assert comment.startswith("signoff sim signoff/narzcd.toml, bench sweeps, corners tt (1.8 V, 27 C) and "
-                              "ss_hot (ss, 1.62 V, 125 C, res high, cap high), fast 0 and 1, vcm 0.0 V, "
-                              "Verilog-A model only")
-    assert "extracted narzcd_bias, narzcd_ncap, narzcd_preamp" in comment
-    assert len(rows) == 4 * len(model_sweeps.OVERDRIVES_MV)
-    assert rows[0] == ["tt", "1", "0.0", "1", "2", "4", "6", ""]
-    assert rows[7][:2] == ["tt", "0"]
-    assert rows[-1] == ["ss_hot", "0", "0.0", "100", "3", "6", "9", ""]
+                              "ss_hot (ss, 1.62 V, 125 C, res high, cap high), ranges fast and low-power and "
+                              "discontinuous (hysteresis code 0), vcm 0.0 V, Verilog-A model only")
+    assert "extracted narzcd_bias, narzcd_ncap, narzcd_preamp with the other blocks on the schematic" in comment
+    points = len(model_sweeps.OVERDRIVES_MV)
+    assert len(rows) == 6 * points
+    assert rows[0] == ["tt", "1", "0", "0.0", "1", "2", "4", "6", ""]
+    assert rows[points][:3] == ["tt", "0", "0"]
+    assert rows[2 * points] == ["tt", "0", "1", "0.0", "1", "5", "10", "15", ""]
+    assert rows[-1] == ["ss_hot", "0", "1", "0.0", "100", "6", "12", "18", ""]
 
     header, comment, rows = written["sweep_ripple.csv"]
-    assert header == ["corner", "fast", "vcm_v", "frequency_hz", "model_shift_mv", "transistor_shift_mv", "failure"]
+    assert header == ["corner", "fast", "dcm", "vcm_v", "frequency_hz", "model_shift_mv", "transistor_shift_mv",
+                      "failure"]
     assert "transistors from bench ripple" in comment and "fripple 10 and 50 MHz" in comment
-    by_frequency = {row[3]: row for row in rows if row[:2] == ["tt", "1"]}
-    assert by_frequency["1e+06"][4:] == ["6", "", ""]
-    assert by_frequency["1e+07"][4:] == ["6", "0.021", ""]
-    assert by_frequency["5e+07"][4:] == ["6", "0.025", ""]
+    by_frequency = {row[4]: row for row in rows if row[:3] == ["tt", "1", "0"]}
+    assert by_frequency["1e+06"][5:] == ["6", "", ""]
+    assert by_frequency["1e+07"][5:] == ["6", "0.021", ""]
+    assert by_frequency["5e+07"][5:] == ["6", "0.025", ""]
+    by_frequency = {row[4]: row for row in rows if row[:3] == ["ss_hot", "0", "1"]}
+    assert by_frequency["1e+07"][5:] == ["18", "0.061", ""]
+
+
+def test_collect_keeps_the_ranges_apart(tmp_path):
+    # the discontinuous range runs with FAST low, as the low-power range does, and keeps its own figures
+    rows = collect(*folders(tmp_path))["sweep_trip_slope.csv"][2]
+    low = [row for row in rows if row[:3] == ["tt", "0", "0"]]
+    dcm = [row for row in rows if row[:3] == ["tt", "0", "1"]]
+    assert len(low) == len(dcm) == len(model_sweeps.SLOPES_MV_PER_NS)
+    assert {row[-2] for row in low} == {"3"} and {row[-2] for row in dcm} == {"15"}
 
 
 def test_collect_keeps_failed_points(tmp_path):
     failures = ("no rising decision on the rising ramp", ("trip_slope", 10), ("ripple", 50e6))
-    written = collect(*folders(tmp_path, failures=failures))
+    written = collect(*folders(tmp_path, failures=failures, failed_run=("tt", "dcm")))
     rows = written["sweep_trip_slope.csv"][2]
     failed = [row for row in rows if row[-1]]
-    assert failed == [["tt", "1", "0.0", "10", "", "", "", "no rising decision on the rising ramp"]]
+    assert failed == [["tt", "0", "1", "0.0", "10", "", "", "", "no rising decision on the rising ramp"]]
     rows = written["sweep_ripple.csv"][2]
     failed = [row for row in rows if row[-1]]
-    assert failed == [["tt", "1", "0.0", "5e+07", "", "0.025", "model: no rising decision on the rising ramp"]]
+    assert failed == [["tt", "0", "1", "0.0", "5e+07", "", "0.055", "model: no rising decision on the rising ramp"]]
 
 
 def test_collect_records_a_failed_transistor_run(tmp_path):
-    shifts = {(corner, fast, f): 0.02 for corner in ("tt", "ss_hot") for fast in (0.0, 1.0) for f in FREQUENCIES}
-    shifts[("ss_hot", 0.0, 50e6)] = None
+    shifts = {(corner, name, f): 0.02 for corner, name in SCALES for f in FREQUENCIES}
+    shifts[("ss_hot", "low", 50e6)] = None
     rows = collect(*folders(tmp_path, shifts=shifts))["sweep_ripple.csv"][2]
     failed = [row for row in rows if row[-1]]
     assert len(failed) == 1
-    assert failed[0][:6] == ["ss_hot", "0", "0.0", "5e+07", "9", ""]
-    assert failed[0][6].startswith("transistors: ") and "shift_mv is missing" in failed[0][6]
+    assert failed[0][:7] == ["ss_hot", "0", "0", "0.0", "5e+07", "9", ""]
+    assert failed[0][7].startswith("transistors: ") and "shift_mv is missing" in failed[0][7]
 
 
 def test_collect_fails_on_a_missing_run(tmp_path):
     model, ripple = folders(tmp_path)
-    shutil.rmtree(ripple / "spec" / "ripple" / "tt_fast_1.0_fripple_50000000.0_vcm_0.0")
+    shutil.rmtree(ripple[1] / "spec" / "ripple" / "tt_dcm_1.0_fast_0.0_fripple_50000000.0_vcm_0.0")
     with pytest.raises(ValueError, match="expected"):
         collect(model, ripple)
 
 
+def test_collect_fails_on_a_missing_folder(tmp_path):
+    model, ripple = folders(tmp_path)
+    with pytest.raises(ValueError, match="expected"):
+        collect(model[:1], ripple)
+    with pytest.raises(ValueError, match="no runs of bench ripple"):
+        collect(model, [*ripple, tmp_path / "nothing"])
+
+
 def test_collect_fails_on_a_missing_table(tmp_path):
     model, ripple = folders(tmp_path)
-    (model / "spec" / "sweeps" / "ss_hot_fast_0.0_vcm_0.0" / "trip_slope.csv").unlink()
+    (model[0] / "spec" / "sweeps" / "ss_hot_dcm_0.0_fast_0.0_vcm_0.0" / "trip_slope.csv").unlink()
     with pytest.raises(ValueError, match="wrote no table"):
         collect(model, ripple)
 
 
 def test_collect_fails_when_the_corners_disagree(tmp_path):
     model, ripple = folders(tmp_path)
-    deck = ripple / "spec" / "ripple" / "tt_fast_0.0_fripple_10000000.0_vcm_0.0" / "run.sp"
+    deck = ripple[0] / "spec" / "ripple" / "tt_dcm_0.0_fast_0.0_fripple_10000000.0_vcm_0.0" / "run.sp"
     deck.write_text("* run at tt, 1.62 V, 27 C\n")
     with pytest.raises(ValueError, match="corner tt"):
         collect(model, ripple)
@@ -277,9 +308,18 @@ def test_collect_fails_when_the_corners_disagree(tmp_path):
 
 def test_collect_fails_on_a_run_of_another_corner(tmp_path):
     model, ripple = folders(tmp_path)
-    table = model / "spec" / "sweeps" / "tt_fast_0.0_vcm_0.0" / "ripple.csv"
+    table = model[0] / "spec" / "sweeps" / "tt_dcm_0.0_fast_0.0_vcm_0.0" / "ripple.csv"
     table.write_text(table.read_text().replace("bench sweeps at tt", "bench sweeps at ss_hot"))
     with pytest.raises(ValueError, match="does not name the run's corner tt"):
+        collect(model, ripple)
+
+
+@pytest.mark.parametrize("old, new", [("dcm 1 hys 0, fast 0", "fast 0"), ("dcm 1 hys 0", "dcm 1 hys 3")])
+def test_collect_fails_on_a_run_of_another_range_or_code(tmp_path, old, new):
+    model, ripple = folders(tmp_path)
+    table = model[1] / "spec" / "sweeps" / "tt_dcm_1.0_fast_0.0_vcm_0.0" / "delay_overdrive.csv"
+    table.write_text(table.read_text().replace(old, new))
+    with pytest.raises(ValueError, match="range and vcm|hysteresis code 0"):
         collect(model, ripple)
 
 
@@ -287,8 +327,9 @@ def test_command_writes_tables_and_plots(tmp_path, capsys):
     failures = ("no falling decision on the falling ramp", ("delay_overdrive", 1), ("trip_slope", 0.01))
     model, ripple = folders(tmp_path, failures=failures)
     out = tmp_path / "data"
-    arguments = ["collect", str(model), str(ripple), "--config", "signoff/narzcd.toml", "--corners", "tt,ss_hot",
-                 "--fast", "0,1", "--vcm", "0.0", "--fripple", "10e6,50e6", "--out", str(out)]
+    arguments = ["collect", "--model", *map(str, model), "--ripple", *map(str, ripple),
+                 "--config", "signoff/narzcd.toml", "--corners", "tt,ss_hot", "--ranges", "fast,low,dcm",
+                 "--vcm", "0.0", "--fripple", "10e6,50e6", "--out", str(out)]
     assert model_sweeps.main(arguments) == 0
     tables = {path.stem: plots.read_table(path) for path in sorted(out.glob("sweep_*.csv"))}
     assert sorted(tables) == ["sweep_delay_overdrive", "sweep_ripple", "sweep_trip_slope"]
@@ -297,8 +338,9 @@ def test_command_writes_tables_and_plots(tmp_path, capsys):
     assert np.isnan(delay.column("delay_ns")[0])
     assert delay.column("failure")[0] == "no falling decision on the falling ramp"
     assert delay.column("delay_ns")[1] == 6.0
+    assert sorted(set(delay.column("dcm"))) == [0.0, 1.0]
     ripple_table = tables["sweep_ripple"]
-    assert np.count_nonzero(np.isfinite(ripple_table.column("transistor_shift_mv"))) == 8
+    assert np.count_nonzero(np.isfinite(ripple_table.column("transistor_shift_mv"))) == 12
 
     written = plots.draw(tables, tmp_path / "img")
     assert sorted(path.name for path in written) == ["sweep_delay_overdrive.png", "sweep_ripple.png",
@@ -307,9 +349,16 @@ def test_command_writes_tables_and_plots(tmp_path, capsys):
         assert matplotlib.image.imread(path).shape[:2] == (400, 640)
         assert path.stat().st_size < 60_000
 
-    arguments[1] = str(tmp_path / "nothing")
+    arguments[2] = str(tmp_path / "nothing")
     assert model_sweeps.main(arguments) == 1
     assert "error: " in capsys.readouterr().err
+
+
+def test_command_refuses_an_unknown_range(capsys):
+    with pytest.raises(SystemExit):
+        model_sweeps.main(["collect", "--model", "m", "--ripple", "r", "--config", "c", "--corners", "tt",
+                           "--ranges", "fast,dcm2", "--vcm", "0.0", "--fripple", "10e6", "--out", "o"])
+    assert "ranges are fast, low and dcm" in capsys.readouterr().err
 
 
 # sweep tables in the plots' reader
@@ -340,14 +389,24 @@ def test_blank_figure_only_where_a_failure_is_named(tmp_path):
         plots.read_table(short)
 
 
-def test_collect_leaves_out_the_discontinuous_range(tmp_path):
-    model, ripple = folders(tmp_path)
-    source = ripple / "spec" / "ripple" / "tt_fast_1.0_fripple_10000000.0_vcm_0.0"
-    shutil.copytree(source, ripple / "spec" / "ripple" / "tt_dcm_1_fast_0.0_fripple_10000000.0_vcm_0.0")
-    for path in (ripple / "spec" / "ripple").iterdir():
-        if "_dcm_" not in path.name:
-            path.rename(path.with_name(path.name.replace("_fast_", "_dcm_0_fast_")))
-    rows = collect(model, ripple)["sweep_ripple.csv"][2]
-    by_frequency = {row[3]: row for row in rows if row[:2] == ["tt", "1"]}
-    assert by_frequency["1e+07"][4:] == ["6", "0.021", ""]
-    assert len([row for row in rows if row[5]]) == 8
+@pytest.mark.parametrize("cells, text", [
+    (["narzcd_bias", "narzcd_preamp"], "extracted narzcd_bias, narzcd_preamp with the other blocks on the schematic"),
+    (["narzcd", "narzcd_bias"], "the flat extracted macro narzcd, its blocks extracted (narzcd_bias)"),
+    (["narzcd"], "the flat extracted macro narzcd"),
+])
+def test_netlists_name_the_flat_macro(cells, text):
+    assert model_sweeps.netlists(cells) == text
+
+
+def test_sweep_lines_keep_the_discontinuous_range_apart(tmp_path):
+    path = tmp_path / "sweep_delay_overdrive.csv"
+    path.write_text("corner,fast,dcm,vcm_v,overdrive_mv,delay_ns,failure\n# hand-written\n"
+                    "tt,0,0,0.0,10,20.0,\ntt,0,1,0.0,10,50.0,\ntt,1,0,0.0,10,5.0,\n")
+    table = plots.read_table(path)
+    lines = plots.sweep_lines(table, "overdrive_mv", "delay_ns", table.column("failure") != "")
+    assert {key: list(value[1]) for key, value in lines.items()} == {
+        ("tt", 1.0, 0.0): [5.0], ("tt", 0.0, 0.0): [20.0], ("tt", 0.0, 1.0): [50.0]}
+    assert plots.range_label(0.0, 1.0) == "discontinuous range"
+    assert plots.range_label(1.0, 1.0) == "discontinuous range"
+    with pytest.raises(ValueError):
+        plots.range_label(0.5, 0.0)

@@ -126,16 +126,21 @@ def fit_second_order(frequency, gain):
     corner = corner_frequency(frequency, gain)
     used = frequency <= 2 * corner
     f, g = frequency[used], np.log(gain[used])
-    naturals = np.geomspace(corner / 3, corner * 3, 160)[:, None, None]
-    qualities = np.linspace(0.3, 2.0, 86)[None, :, None]
-    best = None
-    for zero in np.geomspace(corner / 2, corner * 100, 80):
-        x = f[None, None, :] / naturals
-        model = np.log(np.abs(gain[0] * (1 + 1j * f / zero) / (1 - x * x + 1j * x / qualities)))
-        error = np.sum((model - g) ** 2, axis=2)
-        k = np.unravel_index(np.argmin(error), error.shape)
-        if best is None or error[k] < best[0]:
-            best = (error[k], zero, float(naturals[k[0], 0, 0]), float(qualities[0, k[1], 0]))
+    naturals = np.geomspace(corner / 3, corner * 3, 160)
+    qualities = np.linspace(0.3, 2.0, 86)
+    zeros = np.geomspace(corner / 2, corner * 100, 80)
+
+    # the log gain splits into a zero term and a pole term, so the squared error over the
+    # grid is sum(z^2) - 2 z.p + sum(p^2), one matrix product for every zero at once
+    x = f[None, None, :] / naturals[:, None, None]
+    poles = -0.5 * np.log((1 - x * x) ** 2 + (x / qualities[None, :, None]) ** 2)
+    poles = poles.reshape(-1, f.size)
+    rest = math.log(gain[0]) + 0.5 * np.log1p((f[None, :] / zeros[:, None]) ** 2) - g[None, :]
+    error = (np.sum(rest ** 2, axis=1)[None, :] + 2 * poles @ rest.T
+             + np.sum(poles ** 2, axis=1)[:, None])
+    k_pole, k_zero = np.unravel_index(np.argmin(error), error.shape)
+    k_natural, k_quality = np.unravel_index(k_pole, (naturals.size, qualities.size))
+    best = (error[k_pole, k_zero], zeros[k_zero], float(naturals[k_natural]), float(qualities[k_quality]))
 
     # refined from the best point of the grid
     def residuals(x):
@@ -143,6 +148,47 @@ def fit_second_order(frequency, gain):
     start = [math.log(best[1]), math.log(best[2]), best[3]]
     x, _ = least_squares(residuals, start, [start[0] - 1, start[1] - 1, 0.2], [start[0] + 1, start[1] + 1, 3.0])
     return math.exp(x[0]), math.exp(x[1]), float(x[2])
+
+
+def fit_pole_pair(frequency, gain):
+    """Natural frequency and quality factor of a pole pair alone that fit a gain curve up to twice its corner."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    corner = corner_frequency(frequency, gain)
+    used = frequency <= 2 * corner
+    f, g = frequency[used], np.log(gain[used])
+
+    def residuals(x):
+        return np.log(second_order_response(f, gain[0], math.inf, math.exp(x[0]), x[1])) - g
+    start = [math.log(corner), 0.6]
+    x, _ = least_squares(residuals, start, [start[0] - 2, 0.2], [start[0] + 2, 3.0])
+    return math.exp(x[0]), float(x[1])
+
+
+def window_scales(windows):
+    """Scales of the basis answers whose sum best gives the measured answer over every window.
+
+    Each window is (basis, measured): one answer of each basis term and the
+    measured answer, on the same points. Every window is weighted by its own
+    peak, so a small answer counts as much as a large one.
+    """
+    rows, targets = [], []
+    for basis, measured in windows:
+        measured = np.asarray(measured, dtype=float)
+        columns = np.column_stack([np.asarray(answer, dtype=float) for answer in basis])
+        if measured.ndim != 1 or measured.size == 0 or columns.shape[0] != measured.size:
+            raise ValueError("every window needs its measured answer and each basis answer on the same points")
+        if not (np.all(np.isfinite(columns)) and np.all(np.isfinite(measured))):
+            raise ValueError("a window holds a value that is not a number")
+        weight = 1 / max(float(np.max(np.abs(measured))), 1e-12)
+        rows.append(weight * columns)
+        targets.append(weight * measured)
+    if not rows or len({block.shape[1] for block in rows}) != 1:
+        raise ValueError("every window needs the same basis terms")
+    scales, _, rank, _ = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)
+    if rank < rows[0].shape[1]:
+        raise ValueError("the basis answers cannot be told apart")
+    return [float(scale) for scale in scales]
 
 
 def least_squares(residuals, start, lower, upper, iterations=60):
@@ -176,15 +222,20 @@ def least_squares(residuals, start, lower, upper, iterations=60):
     return x, cost
 
 
+def length_factor(clm, distance):
+    """1 + clm distance, kept above zero by a softplus 0.02 wide, as the model writes it."""
+    return 0.02 * np.logaddexp(0.0, (1 + clm * np.asarray(distance, dtype=float)) / 0.02)
+
+
 def stage2_current(params, drive, vx):
     """Net current into X of the model's second stage."""
     i2, gm2, vos2 = params["i2"], params["gm2"], params["vos2"]
     steer = np.tanh(gm2 * (np.asarray(drive) - vos2) / i2)
     vx = np.asarray(vx, dtype=float)
     up = 0.5 * i2 * (1 + steer) * np.tanh((params["xtop"] - vx) / params["knee_up"]) \
-        * (1 + params["clm_up"] * (params["xbal"] - vx))
+        * length_factor(params["clm_up"], params["xbal"] - vx)
     down = 0.5 * i2 * (1 - steer) * np.tanh(vx / params["knee_down"]) \
-        * (1 + params["clm_down"] * (vx - params["xbal"]))
+        * length_factor(params["clm_down"], vx - params["xbal"])
     return up - down
 
 
@@ -223,6 +274,78 @@ def integrate(derivative, state, start, stop, step, time, inputs):
         y = [a + step / 6 * (b + 2 * c + 2 * d + e) for a, b, c, d, e in zip(y, k1, k2, k3, k4)]
         out.append(y)
     return half[::2], np.array(out)
+
+
+def integrate_node(rate, state, start, stop, step, time, inputs, level, after, rising, prepare=None):
+    """First crossing of level after the time after, by fixed-step Runge-Kutta of one state.
+
+    It takes the same steps as integrate, and stops at the crossing that crossing
+    would find on integrate's grid. Each input is sampled at the steps' ends and
+    middle; prepare maps the sampled inputs to the arrays that rate(y, *u) takes.
+    """
+    steps = int(np.ceil((stop - start) / step - 1e-6))
+    half = start + 0.5 * step * np.arange(2 * steps + 1)
+    sampled = [np.interp(half, time, values) for values in inputs]
+    if prepare:
+        sampled = prepare(*sampled)
+    columns = list(zip(*(u.tolist() for u in sampled)))
+    grid = half[::2]
+    first = int(np.searchsorted(grid, after))
+    sense = 1.0 if rising else -1.0
+    y = state
+    distance = sense * (y - level)
+    for n in range(steps):
+        u0, u1, u2 = columns[2 * n], columns[2 * n + 1], columns[2 * n + 2]
+        k1 = rate(y, *u0)
+        k2 = rate(y + step / 2 * k1, *u1)
+        k3 = rate(y + step / 2 * k2, *u1)
+        k4 = rate(y + step * k3, *u2)
+        y_next = y + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        distance_next = sense * (y_next - level)
+        if n >= first and distance < 0 <= distance_next:
+            return float(grid[n] + (grid[n + 1] - grid[n]) * (level - y) / (y_next - y))
+        y, distance = y_next, distance_next
+    raise ValueError("no crossing after the step")
+
+
+def search_parameter(delay_of, target, low, high, iterations=30):
+    """The parameter that bisect_parameter finds, to the same bracket, in fewer trials.
+
+    Regula falsi with the Illinois weighting, each point kept 1% of the bracket
+    inside it; a trial that never crosses is met by bisection.
+    """
+    def miss(value):
+        try:
+            return delay_of(value) - target
+        except ValueError:
+            return math.inf
+
+    tolerance = (high - low) / 2 ** iterations
+    miss_low, miss_high = miss(low), miss(high)
+    if not miss_low <= 0 <= miss_high:
+        raise ValueError("the target delay lies outside what the parameter can reach")
+    side = 0
+    while high - low > tolerance:
+        if math.isfinite(miss_high) and miss_high > miss_low:
+            middle = low - miss_low * (high - low) / (miss_high - miss_low)
+            margin = 0.01 * (high - low)
+            middle = min(max(middle, low + margin), high - margin)
+        else:
+            middle = 0.5 * (low + high)
+        value = miss(middle)
+        if value < 0:
+            low, miss_low = middle, value
+            if side == -1:
+                miss_high *= 0.5
+            side = -1
+        else:
+            high, miss_high = middle, value
+            if side == 1:
+                miss_low *= 0.5
+            side = 1
+        if value == 0:
+            return middle
+    return 0.5 * (low + high)
 
 
 def bisect_parameter(delay_of, target, low, high, iterations=30):

@@ -115,18 +115,18 @@ def delay_control(overdrive_mv):
     return text.splitlines()
 
 
-def range_limit(fast):
+def range_limit(fast, dcm=0):
     """The range's delay limit, which sets the time scales as in the delay bench."""
-    return 40e-9 - 32e-9 * fast
+    return (1 - dcm) * (40e-9 - 32e-9 * fast) + dcm * 100e-9
 
 
 def number(value):
     return f"{value:.9g}"
 
 
-def slope_control(slope_mv_per_ns, fast):
+def slope_control(slope_mv_per_ns, fast, dcm=0):
     rate = slope_mv_per_ns * 1e6
-    limit = range_limit(fast)
+    limit = range_limit(fast, dcm)
     before = BEFORE_MV * 1e-3
     # the ramp goes past the trip point by the lag that a decision taking 1.5 delay limits leaves
     after = max(30e-3, 1.5 * rate * limit)
@@ -235,7 +235,8 @@ def delay_point(env, params, folder, overdrive_mv):
 
 def slope_point(env, params, folder, slope):
     title = f"narzcd model trip error on a {slope:g} mV/ns ramp"
-    deck = model_deck(env, params, "delay.sp", title, slope_control(slope, float(env["SIGNOFF_FAST"])))
+    deck = model_deck(env, params, "delay.sp", title,
+                      slope_control(slope, float(env["SIGNOFF_FAST"]), float(env["SIGNOFF_DCM"])))
     text = run_point(deck, folder, f"slope_{label(slope)}")
     found = figures(text, ["trip_up_mv", "trip_down_mv", "input_rise_mv", "input_fall_mv"])
     return trip_errors(found["input_rise_mv"], found["input_fall_mv"], found["trip_up_mv"], found["trip_down_mv"])
@@ -258,9 +259,12 @@ def ripple_point(env, params, folder, frequency):
 
 def conditions(env):
     fast = float(env["SIGNOFF_FAST"])
+    dcm, code = float(env.get("SIGNOFF_DCM", "0")), float(env.get("SIGNOFF_HYS", "0"))
+    # the discontinuous range is named ahead of FAST, which it overrides
+    selection = f"dcm {dcm:g} hys {code:g}, fast {fast:g}" if dcm else f"fast {fast:g}"
     return (f"{env['SIGNOFF_CORNER']} ({env['SIGNOFF_PROCESS']}, {float(env['SIGNOFF_VDD']):g} V, "
             f"{float(env['SIGNOFF_TEMP']):g} C, res {env['SIGNOFF_RES']}, cap {env['SIGNOFF_CAP']}), "
-            f"fast {fast:g}, vcm {float(env['SIGNOFF_VCM']):.1f} V")
+            f"{selection}, vcm {float(env['SIGNOFF_VCM']):.1f} V")
 
 
 def write_run_table(path, sweep, comment, results):
@@ -323,12 +327,15 @@ def run():
 
 # collection into doc/data
 
-MODEL_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_fast_(?P<fast>[0-9.]+)_vcm_(?P<vcm>-?[0-9.]+)$")
+MODEL_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_dcm_(?P<dcm>[0-9.]+))?_fast_(?P<fast>[0-9.]+)"
+                          r"_vcm_(?P<vcm>-?[0-9.]+)$")
 RIPPLE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_dcm_(?P<dcm>[0-9.]+))?_fast_(?P<fast>[0-9.]+)"
                            r"_fripple_(?P<fripple>[0-9.e+]+)_vcm_(?P<vcm>-?[0-9.]+)$")
-CONDITIONS = re.compile(r"^bench sweeps at (?P<corner>[a-z0-9_]+) \((?P<conditions>[^)]+)\), fast (?P<fast>\S+), "
-                        r"vcm (?P<vcm>\S+) V,")
+CONDITIONS = re.compile(r"^bench sweeps at (?P<corner>[a-z0-9_]+) \((?P<conditions>[^)]+)\), "
+                        r"(?:dcm (?P<dcm>\S+) hys (?P<hys>\S+), )?fast (?P<fast>\S+), vcm (?P<vcm>\S+) V,")
 RUN_LINE = re.compile(r"^\* run at (?P<process>[a-z]+), (?P<conditions>.+)$")
+RANGE_ORDER = ["fast", "low", "dcm"]
+RANGE_WORDS = {"fast": "fast", "low": "low-power", "dcm": "discontinuous"}
 
 
 @dataclass
@@ -336,29 +343,34 @@ class Run:
     folder: pathlib.Path
     corner: str
     fast: float
+    dcm: float
     vcm: float
     fripple: float | None = None
 
+    @property
+    def range(self):
+        """The range that FAST and DCM select; DCM wins whatever FAST is."""
+        return "dcm" if self.dcm > 0.5 else "fast" if self.fast > 0.5 else "low"
 
-def find_runs(folder, bench, pattern):
-    bench_folder = pathlib.Path(folder) / "spec" / bench
-    if not bench_folder.is_dir():
-        raise ValueError(f"{bench_folder}: no runs of bench {bench}")
+
+def find_runs(folders, bench, pattern):
     runs = []
-    for path in sorted(p for p in bench_folder.iterdir() if p.is_dir()):
-        match = pattern.match(path.name)
-        if not match:
-            raise ValueError(f"{path}: the run folder's name does not give its corner and parameters")
-        # the discontinuous range's ripple rows share the bench; the sweeps stand for the other two ranges
-        if "dcm" in pattern.groupindex and match.group("dcm") and float(match.group("dcm")) > 0.5:
-            continue
-        fripple = float(match.group("fripple")) if "fripple" in pattern.groupindex else None
-        runs.append(Run(path, match.group("corner"), float(match.group("fast")), float(match.group("vcm")), fripple))
+    for folder in folders:
+        bench_folder = pathlib.Path(folder) / "spec" / bench
+        if not bench_folder.is_dir():
+            raise ValueError(f"{bench_folder}: no runs of bench {bench}")
+        for path in sorted(p for p in bench_folder.iterdir() if p.is_dir()):
+            match = pattern.match(path.name)
+            if not match:
+                raise ValueError(f"{path}: the run folder's name does not give its corner and parameters")
+            fripple = float(match.group("fripple")) if "fripple" in pattern.groupindex else None
+            runs.append(Run(path, match.group("corner"), float(match.group("fast")), float(match.group("dcm") or 0),
+                            float(match.group("vcm")), fripple))
     return runs
 
 
 def check_runs(runs, wanted, what):
-    found = sorted((run.corner, run.fast, run.vcm, run.fripple) for run in runs)
+    found = sorted((run.corner, run.range, run.vcm, run.fripple) for run in runs)
     if found != sorted(wanted):
         raise ValueError(f"{what}: runs {found}, expected {sorted(wanted)}")
 
@@ -401,8 +413,10 @@ def read_run_table(path, sweep):
 def model_conditions(comment, run, path):
     match = CONDITIONS.search(comment)
     if (not match or match.group("corner") != run.corner or float(match.group("fast")) != run.fast
-            or float(match.group("vcm")) != run.vcm):
-        raise ValueError(f"{path}: the comment does not name the run's corner {run.corner}, fast and vcm")
+            or float(match.group("dcm") or 0) != run.dcm or float(match.group("vcm")) != run.vcm):
+        raise ValueError(f"{path}: the comment does not name the run's corner {run.corner}, range and vcm")
+    if float(match.group("hys") or 0) != 0:
+        raise ValueError(f"{path}: the sweeps stand at hysteresis code 0")
     return match.group("conditions")
 
 
@@ -440,18 +454,28 @@ def join(values, form):
     return " and ".join(form(value) for value in values)
 
 
-def collect(model_folder, ripple_folder, config, corners, fast_values, vcm_values, frequencies):
-    model_runs = find_runs(model_folder, "sweeps", MODEL_FOLDER)
-    check_runs(model_runs, [(c, f, v, None) for c in corners for f in fast_values for v in vcm_values],
-               f"{model_folder}")
-    ripple_runs = find_runs(ripple_folder, "ripple", RIPPLE_FOLDER)
-    check_runs(ripple_runs, [(c, f, v, r) for c in corners for f in fast_values for v in vcm_values
-                             for r in frequencies], f"{ripple_folder}")
+def netlists(cells):
+    """What a run simulated, from the cells that it took extracted."""
+    blocks = [cell for cell in cells if cell != "narzcd"]
+    if "narzcd" not in cells:
+        return f"extracted {', '.join(blocks)} with the other blocks on the schematic"
+    if blocks:
+        return f"the flat extracted macro narzcd, its blocks extracted ({', '.join(blocks)})"
+    return "the flat extracted macro narzcd"
+
+
+def collect(model_folders, ripple_folders, config, corners, ranges, vcm_values, frequencies):
+    model_runs = find_runs(model_folders, "sweeps", MODEL_FOLDER)
+    check_runs(model_runs, [(c, r, v, None) for c in corners for r in ranges for v in vcm_values],
+               ", ".join(map(str, model_folders)))
+    ripple_runs = find_runs(ripple_folders, "ripple", RIPPLE_FOLDER)
+    check_runs(ripple_runs, [(c, r, v, f) for c in corners for r in ranges for v in vcm_values
+                             for f in frequencies], ", ".join(map(str, ripple_folders)))
     model_cells = curves.extracted_cells(model_runs)
     ripple_cells = curves.extracted_cells(ripple_runs)
 
     order = {corner: index for index, corner in enumerate(corners)}
-    model_runs.sort(key=lambda run: (order[run.corner], -run.fast, run.vcm))
+    model_runs.sort(key=lambda run: (order[run.corner], RANGE_ORDER.index(run.range), run.vcm))
     tables = {name: [] for name in SWEEPS}
     corner_text, transistor_text = {}, {}
     for run in model_runs:
@@ -459,7 +483,7 @@ def collect(model_folder, ripple_folder, config, corners, fast_values, vcm_value
             path = run.folder / sweep.file
             comment, rows = read_run_table(path, sweep)
             corner_text.setdefault(run.corner, set()).add(model_conditions(comment, run, path))
-            keys = [run.corner, f"{run.fast:g}", f"{run.vcm:.1f}"]
+            keys = [run.corner, f"{run.fast:g}", f"{run.dcm:g}", f"{run.vcm:.1f}"]
             for point, values, failure in rows:
                 if name == "ripple":
                     tables[name].append((keys, point, values, failure, run))
@@ -477,7 +501,7 @@ def collect(model_folder, ripple_folder, config, corners, fast_values, vcm_value
 
     ripple_rows = []
     for keys, point, values, failure, run in tables["ripple"]:
-        match = [r for r in ripple_runs if (r.corner, r.fast, r.vcm) == (run.corner, run.fast, run.vcm)
+        match = [r for r in ripple_runs if (r.corner, r.range, r.vcm) == (run.corner, run.range, run.vcm)
                  and math.isclose(r.fripple, point)]
         transistors, transistor_failure = transistor_shift(match[0]) if match else (None, "")
         model = "" if values is None else f"{values[2]:.6g}"
@@ -486,24 +510,23 @@ def collect(model_folder, ripple_folder, config, corners, fast_values, vcm_value
         ripple_rows.append([*keys, f"{point:g}", model, shift, reasons])
 
     corners_text = join(corners, lambda corner: f"{corner} ({corner_conditions(corner, transistor_text)})")
-    fast_text = join(sorted(fast_values), lambda value: f"{value:g}")
+    ranges_text = join([r for r in RANGE_ORDER if r in ranges], lambda r: RANGE_WORDS[r])
     vcm_text = join(sorted(vcm_values), lambda value: f"{value:.1f}")
-    cells = ", ".join(model_cells)
-    model_comment = (f"signoff sim {config}, bench sweeps, corners {corners_text}, fast {fast_text}, vcm {vcm_text} V, "
-                     f"Verilog-A model only, fitted at each corner to block runs of extracted {cells} "
-                     f"with the other blocks on the schematic")
-    blocks = ("the same blocks extracted" if ripple_cells == model_cells
-              else f"extracted {', '.join(ripple_cells)} with the other blocks on the schematic")
-    transistor_comment = (f"transistors from bench ripple at the same corners, fast and vcm, "
-                          f"fripple {join(frequencies, lambda f: f'{f / 1e6:g}')} MHz, nominal devices, {blocks}")
+    model_comment = (f"signoff sim {config}, bench sweeps, corners {corners_text}, ranges {ranges_text} "
+                     f"(hysteresis code 0), vcm {vcm_text} V, Verilog-A model only, fitted at each corner to "
+                     f"block runs of its range, {netlists(model_cells)}")
+    transistors_text = "the same netlists" if ripple_cells == model_cells else netlists(ripple_cells)
+    transistor_comment = (f"transistors from bench ripple at the same corners, ranges and vcm, "
+                          f"fripple {join(frequencies, lambda f: f'{f / 1e6:g}')} MHz, nominal devices, "
+                          f"{transistors_text}")
+    keys = ["corner", "fast", "dcm", "vcm_v"]
     written = {
-        "sweep_delay_overdrive.csv": (["corner", "fast", "vcm_v", "overdrive_mv", "delay_rise_ns",
-                                       "delay_fall_ns", "delay_ns", "failure"], model_comment,
-                                      tables["delay_overdrive"]),
-        "sweep_trip_slope.csv": (["corner", "fast", "vcm_v", "slope_mv_per_ns", "error_rise_mv", "error_fall_mv",
-                                  "lag_mean_mv", "failure"], model_comment, tables["trip_slope"]),
-        "sweep_ripple.csv": (["corner", "fast", "vcm_v", "frequency_hz", "model_shift_mv", "transistor_shift_mv",
-                              "failure"], f"{model_comment}; {transistor_comment}", ripple_rows),
+        "sweep_delay_overdrive.csv": ([*keys, "overdrive_mv", "delay_rise_ns", "delay_fall_ns", "delay_ns",
+                                       "failure"], model_comment, tables["delay_overdrive"]),
+        "sweep_trip_slope.csv": ([*keys, "slope_mv_per_ns", "error_rise_mv", "error_fall_mv", "lag_mean_mv",
+                                  "failure"], model_comment, tables["trip_slope"]),
+        "sweep_ripple.csv": ([*keys, "frequency_hz", "model_shift_mv", "transistor_shift_mv", "failure"],
+                             f"{model_comment}; {transistor_comment}", ripple_rows),
     }
     return written
 
@@ -518,16 +541,24 @@ def values_of(text):
     return [float(value) for value in text.split(",")]
 
 
+def range_names(text):
+    names = text.split(",")
+    unknown = [name for name in names if name not in RANGE_ORDER]
+    if unknown or len(set(names)) != len(names):
+        raise argparse.ArgumentTypeError(f"ranges are fast, low and dcm, each once: {text}")
+    return names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("run", help="the sweeps at the corner and range that signoff set")
     gather = commands.add_parser("collect", help="the sweeps' tables and the transistors' ripple runs into CSV files")
-    gather.add_argument("model", help="output folder of signoff sim for bench sweeps")
-    gather.add_argument("ripple", help="output folder of signoff sim for bench ripple")
+    gather.add_argument("--model", nargs="+", required=True, help="output folders of signoff sim for bench sweeps")
+    gather.add_argument("--ripple", nargs="+", required=True, help="output folders of signoff sim for bench ripple")
     gather.add_argument("--config", required=True)
     gather.add_argument("--corners", type=lambda text: text.split(","), required=True)
-    gather.add_argument("--fast", type=values_of, required=True)
+    gather.add_argument("--ranges", type=range_names, required=True, help="fast, low and dcm, comma-separated")
     gather.add_argument("--vcm", type=values_of, required=True)
     gather.add_argument("--fripple", type=values_of, required=True, help="ripple frequencies of the transistors (Hz)")
     gather.add_argument("--out", required=True, help="folder for the CSV files")
@@ -537,7 +568,7 @@ def main(argv=None):
         run()
         return 0
     try:
-        written = collect(args.model, args.ripple, args.config, args.corners, args.fast, args.vcm, args.fripple)
+        written = collect(args.model, args.ripple, args.config, args.corners, args.ranges, args.vcm, args.fripple)
         for name, (header, comment, rows) in written.items():
             write_table(pathlib.Path(args.out) / name, header, comment, rows)
             failed = sum(1 for row in rows if row[-1])

@@ -24,7 +24,7 @@ RANGES = {1.0: "fast range", 0.0: "low-power range"}
 # and the transistors' ripple shift is blank at the frequencies where they did not run
 TEXT_COLUMNS = ("corner", "failure")
 BLANK_COLUMNS = ("transistor_shift_mv",)
-KEY_COLUMNS = ("fast", "vcm_v", "sample", "code", "frequency_hz", "overdrive_mv", "slope_mv_per_ns")
+KEY_COLUMNS = ("fast", "dcm", "vcm_v", "sample", "code", "frequency_hz", "overdrive_mv", "slope_mv_per_ns")
 
 
 @dataclass
@@ -102,9 +102,11 @@ def new_figure(title, comment, rows=1, columns=1):
     return fig, axes
 
 
-def range_label(fast):
-    if fast not in RANGES:
-        raise ValueError(f"fast = {fast:g} is neither range")
+def range_label(fast, dcm=0.0):
+    if dcm == 1.0:
+        return "discontinuous range"
+    if fast not in RANGES or dcm != 0.0:
+        raise ValueError(f"fast = {fast:g}, dcm = {dcm:g} is no range")
     return RANGES[fast]
 
 
@@ -210,15 +212,20 @@ def output_impedance(table):
 
 
 def sweep_lines(table, x_name, y_name, failed):
-    """Points of each corner and range, in the table's order, with the failed points apart."""
+    """Points of each corner and range, in the table's order, with the failed points apart.
+
+    Tables written before the discontinuous range have no dcm column, and their rows are all dcm = 0.
+    """
     corners, fast, x, y = (table.column(name) for name in ("corner", "fast", x_name, y_name))
+    dcm = table.columns["dcm"] if "dcm" in table.columns else np.zeros_like(fast)
     lines = {}
+    ranges = sorted({(float(f), float(d)) for f, d in zip(fast, dcm)}, key=lambda key: (key[1], -key[0]))
     for corner in dict.fromkeys(corners):
-        for value in sorted({float(f) for f in fast}, reverse=True):
-            mask = (corners == corner) & (fast == value)
+        for value, discontinuous in ranges:
+            mask = (corners == corner) & (fast == value) & (dcm == discontinuous)
             if np.any(mask):
                 good = mask & np.isfinite(y)
-                lines[(corner, value)] = (x[good], y[good], x[mask & failed & ~np.isfinite(y)])
+                lines[(corner, value, discontinuous)] = (x[good], y[good], x[mask & failed & ~np.isfinite(y)])
     return lines
 
 
@@ -227,9 +234,9 @@ def sweep_plot(table, x_name, y_name, title, xlabel, ylabel):
     axis = axes[0][0]
     failures = []
     lines = sweep_lines(table, x_name, y_name, table.column("failure") != "")
-    for index, ((corner, fast), (x, y, failed)) in enumerate(lines.items()):
+    for index, ((corner, fast, dcm), (x, y, failed)) in enumerate(lines.items()):
         axis.plot(x, y, marker="o", markersize=3, linewidth=1, color=f"C{index}",
-                  label=f"{corner}, {range_label(fast)}")
+                  label=f"{corner}, {range_label(fast, dcm)}")
         failures += [(value, f"C{index}") for value in failed]
     axis.set_xscale("log")
     axis.set_xlabel(xlabel, fontsize=8)

@@ -74,7 +74,7 @@ The preamplifier, the cell and the bias block are drawn, and every row of `signo
 | READY after OUT is valid, six changes and a code change (own row) | at least 0 us | 1.29 to 1.61 us | range_change, ss_hot, fast to discontinuous | met |
 | Share of the poly loads in the noise at 1 MHz (own row, tt) | at least 3% | 13.4 to 15.3% | noise, fast range, CM 0 | met |
 
-The discontinuous range has own rows with the limits that the specification sets for each range, and its own delay, current and hysteresis rows. All run in `signoff/narzcd.toml` on the extracted core at code 0 unless the row names a code.
+The discontinuous range has own rows with the limits that the specification sets for each range, and its own delay, current and hysteresis rows. All run in `signoff/narzcd.toml` on the extracted macro at code 0 unless the row names a code.
 
 | Row (own) | Limit | Result | Bench, worst case | Status |
 |---|---|---|---|---|
@@ -91,14 +91,14 @@ The discontinuous range has own rows with the limits that the specification sets
 
 The model's discontinuous range comes with the drawn second stage, so `model_delay_dcm` stands in `signoff/pending`. The zout rows judge the negative-capacitance cell, which is off in the discontinuous range, so they run in the fast and low-power ranges only. The range_change row runs every change between the three ranges in one run and prints the glitch of OUT after each. OUT glitches for at most 28.0 ns (ss_hot, +10 mV, CM 0 V, fast to discontinuous range) and is valid again well inside the settling time. The control block drives the static pins in that run, and READY rises 1.29 us or more after OUT and the bias lines have settled.
 
-| Hysteresis (mV), extracted core | Code 1 | Code 2 | Code 3 | Nominal at the corner's temperature |
+| Hysteresis (mV), extracted macro | Code 1 | Code 2 | Code 3 | Nominal at the corner's temperature |
 |---|---|---|---|---|
 | tt (27 C) | 5.05 to 5.08 | 10.76 to 10.80 | 16.62 to 16.69 | 5.0, 10.0, 17.0 |
 | ss_cold (-40 C) | 4.20 to 4.25 | 8.84 to 8.91 | 13.62 to 13.73 | 3.9, 7.8, 13.2 |
 | ss_hot (125 C) | 5.48 to 5.51 | 11.74 to 11.78 | 18.06 to 18.12 | 6.6, 13.3, 22.6 |
 | ff_cold (-40 C) | 4.20 to 4.27 | 8.95 to 9.02 | 13.87 to 14.01 | 3.9, 7.8, 13.2 |
 
-Sign-off labels these rows "on the schematic" because the second stage, the output stage and the kit inverters have no layout. The model row compares the Verilog-A model, fitted at each corner to block runs of the same netlists, with the transistors on the delay bench's stimulus ([doc/model.md](doc/model.md)). The [datasheet](doc/datasheet.md) gives every figure over the corners, the curves, the model sweeps of `make sweeps` and how to use narzcd in a converter.
+Sign-off labels these rows "on the schematic" only because the kit inverter that loads OUT in the benches (`sky130_fd_sc_hd__inv_4`) has no layout. The model row compares the Verilog-A model, fitted at each corner to block runs of the same netlists, with the transistors on the delay bench's stimulus ([doc/model.md](doc/model.md)). The [datasheet](doc/datasheet.md) gives every figure over the corners, the curves, the model sweeps of `make sweeps` and how to use narzcd in a converter.
 
 The headroom rows (own, at least 50 mV) run in `signoff/schematic.toml`, since they read device operating points by instance name. In the fast and low-power ranges the row is met at the four locked corners, with 52.7 mV at least (input pair at ss_hot, low-power, CM 0 V), and at the crossings ss_hot_low and ff_cold_high. It misses at ff_hot, where the cross-coupled cell device whose gate goes low is in triode 50 mV past the trip (-101.9 mV, low-power, CM 0.3 V). The discontinuous range's row, at codes 0 and 3, is met at all seven corners with 66.9 mV at least (second-stage diode-side device at ff_hot, code 3, CM 0.3 V). `signoff/pending` lists the miss with its attempts.
 
@@ -136,13 +136,48 @@ For 10 uA the cell takes 0.72 ns off the delay. Without it, 110 uA more supply c
 
 ### Layout
 
-Each drawn block is one Magic script in `layout/`, built from the kit's device generators by `make layout` into `build/layout/`. Each script computes the centroids of its matched groups from its own placement and stops the build when they differ by more than the group's count allows. DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches in each block's configuration. `make pictures` writes the pictures below with `tools/layout_png.py`.
+Each drawn block is one Magic script in `layout/`, built from the kit's device generators by `make layout` into `build/layout/`. Each script computes the centroids of its matched groups from its own placement and stops the build when they differ by more than the group's count allows. DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches in each block's configuration and in the macro's. `make pictures` writes the pictures below with `tools/layout_png.py`.
 
 | Block | Size (um) | Matching | Picture |
 |---|---|---|---|
 | narzcd_preamp | 54.0 x 53.6 | input pair in two rows of single fingers, A B B A A B over B A A B B A, centroids equal to the grid; 26 wide load units interleaved P M M P and 14 narrow units in a second row, each with a dummy at each end (centroids one pitch over the unit count apart, the least that 13 and 7 units a side allow); range and hysteresis switches of both sides drawn as mirror images | ![preamplifier](doc/img/narzcd_preamp.png) |
 | narzcd_ncap | 8.0 x 27.9 | mirror-symmetric about the centre line, current sources with outer dummies, each cross-coupled device in its own well, MIM on the centre line | ![cell](doc/img/narzcd_ncap.png) |
 | narzcd_bias | 92.1 x 58.2 | 90 mirror units in a 9 by 10 array with a dummy at each row end, reference in the middle, every leg within half a pitch over its unit count of the reference's centroid | ![bias](doc/img/narzcd_bias.png) |
+| narzcd_stage2 | 24.6 x 33.8 | lvt pair in two rows of single fingers, A B B A over B A A B, with no dummy, centroids equal to the grid and every column holding one finger of each device; the mirror in one row A B B A with a dummy on VSS diffusion at each end, centroids equal; the pair and both tail halves in one n-well on VDD | ![second stage](doc/img/narzcd_stage2.png) |
+| narzcd_outstage | 6.5 x 11.7 | the lvt NMOS as one finger at the mirror's width, length and orientation, which the script reads from the second stage's and checks | ![output stage](doc/img/narzcd_outstage.png) |
+
+### Macro
+
+`layout/narzcd.tcl` places the five blocks, the kit's `sky130_fd_sc_hd__inv_2` and a `sky130_fd_sc_hd__tapvpwrvgnd_1` beside it, and draws straight straps between their pins. The preamplifier is placed upside down, with its pair facing the bias block below it, and the cell and the second stage sit on its axis above it. The output stage is placed beside the second stage's mirror row, and the kit inverter after it. OP and OM run in along the preamplifier's load heads and up the second stage's pin line as mirror images, with a branch across to the cell, and INP and INM run from the left edge to the pair on metal 4. The script adds up each pair's route per metal from its own wires and stops before the GDS is written when OP and OM, or INP and INM, differ. PB2 and PB3 rise from the bias block as mirror-image pairs on metal 5, so that they cross OP and OM alike. VDD and VSS are metal 4 straps the whole width at the top and the bottom, joined by metal 5 trunks down both sides.
+
+`make macro` builds `build/layout/narzcd.gds` and Magic's abstract `build/layout/narzcd.lef` (class BLOCK, the pins on their metal and the rest as obstruction), extracts the flat macro and prints its top-level wiring. Neither file is committed. The macro is 102.0 by 188.0 um (0.0192 mm2, aspect ratio 1.84). Place it by its LEF as a hard macro with its lower-left corner as the origin. The LEF gives no SYMMETRY, so a placer keeps it upright unless told otherwise. Its obstructions cover the drawn metal on every layer from local interconnect to metal 5, so the level above routes round it or over it on what is left free. The control block's layout comes from the flow and is placed beside the macro by the level above.
+
+| Pin | Edge | Layer | Position from the lower-left corner (um) |
+|---|---|---|---|
+| VDD | top, strap the whole width | metal 4 | y 186.18 to 187.78 |
+| VSS | bottom, strap the whole width | metal 4 | y 0.30 to 1.90 |
+| INP | left | metal 3 | y 73.81 to 74.11 |
+| INM | left | metal 3 | y 70.90 to 71.20 |
+| FAST | bottom | metal 3 | x 15.92 to 16.22 |
+| DCM | bottom | metal 3 | x 18.66 to 18.96 |
+| IBIAS | bottom | metal 3 | x 32.70 to 33.00 |
+| HYS1 | bottom | metal 3 | x 85.35 to 85.65 |
+| HYS0 | bottom | metal 3 | x 86.35 to 86.65 |
+| OUT | right | metal 3 | y 178.71 to 179.01 |
+
+The top-level wiring of a net is the flat extraction's capacitance on it less the blocks' own (`make macro`, `tools/macro_wiring.py`, extracted layout):
+
+| Net | Top-level wiring (fF) | Budget (fF) | Status |
+|---|---|---|---|
+| OP | 9.07 | 6 | over |
+| OM | 8.97 | 6 | over |
+| X | 1.30 | 3 | met |
+| XB | 0.40 | 2 | met |
+| OUT | 9.80 | 8 | over |
+
+OP and OM are 1.2% apart, within the 10% that their matching allows. Their routes are 79.9 um of metal 4 each. The preamplifier brings its outputs out at its load heads, 23.4 um either side of its axis, so any route to the cell and the second stage on the axis is about 60 um long, and the three misses stand open in `signoff/pending`. OUT couples 0.111 fF into OP and 0.117 fF into OM in the flat extraction, equal within 0.006 fF, because both routes cross the preamplifier's OUT line alike. XB couples into neither. Inside the second stage X couples 2.66 fF into OM and 0.40 fF into OP, the output device's own drain lane beside its gate lane.
+
+![narzcd macro](doc/img/narzcd.png)
 
 ## Use
 
@@ -151,14 +186,15 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | Command | What it does |
 |---|---|
 | `make sim` | fast-range delay at tt, both common modes, printed |
-| `make test` | the Python tests, then `make layout` and `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws the preamplifier, the cell and the bias block into `build/layout/`, each script checking its matched groups' centroids |
+| `make test` | the Python tests, then `make macro`, `make model` and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the five blocks into `build/layout/`, each script checking its matched groups' centroids |
+| `make macro` | the blocks, then the macro and its LEF into `build/layout/`, the flat extraction, and the top-level wiring against its budget |
 | `make model` | compiles `model/narzcd.va` with OpenVAF into `build/model/narzcd.osdi` |
 | `make cell-effect` | delay and supply current with the cell working and held off |
 | `make sweeps` | delay against overdrive, trip error against input slope and trip shift against ripple frequency on the model at tt and ss_hot, beside the transistors' ripple shift at 10 and 50 MHz, into `doc/data/` and `doc/img/` |
 | `make curves` | offset samples, preamplifier gain, output impedance and the trip points of each hysteresis code at tt into `doc/data/` |
 | `make plots` | the datasheet's plots from `doc/data/` into `doc/img/` (needs matplotlib) |
-| `make pictures` | pictures of the drawn blocks into `doc/img/` (needs the klayout Python module) |
+| `make pictures` | pictures of the drawn blocks and the macro into `doc/img/` (needs the klayout Python module) |
 | `make logic` | the control block's self-checking bench and reset test in Icarus |
 | `make flow` | the control block through the OpenROAD flow into `build/flow`, with its slack, routing violations and idle current |
 
@@ -205,12 +241,12 @@ The flow (`flow/`, run by `make flow` or the flow bench) is the kit's stock Open
 | Path | Contents |
 |---|---|
 | `spice/` | the five blocks and the top level `narzcd`, one subcircuit a file |
-| `layout/` | one Magic script for each drawn block |
-| `benches/` | the sign-off benches, one ngspice deck a figure, with the shared fixture `narzcd_tb.spice` and the control scripts `trip.ctl`, `trip_op.ctl`, `delay.ctl` and `range_change.ctl`, the controller and its bridges for the range-change transient in `range_change_ctrl.cir`, and `hysteresis.sp` for the trip points of every code; `preamp_ac.sp`, `ncap_z.sp` and `bias_lines.sp` are the block benches, and `noise_share.py` reads the noise bench's per-device contributions |
+| `layout/` | one Magic script for each drawn block, and `narzcd.tcl` for the macro |
+| `benches/` | the sign-off benches, one ngspice deck a figure, with the shared fixture `narzcd_tb.spice` and the control scripts `trip.ctl`, `trip_op.ctl`, `delay.ctl` and `range_change.ctl`, the controller and its bridges for the range-change transient in `range_change_ctrl.cir`, and `hysteresis.sp` for the trip points of every code; `preamp_ac.sp`, `ncap_z.sp`, `bias_lines.sp`, `stage2_x.sp` and `outstage_trip.sp` are the block benches, and `noise_share.py` reads the noise bench's per-device contributions |
 | `logic/` | the control block `narzcd_ctrl.sv`, and in `logic/tb/` its self-checking bench, the behavioural narzcd it runs against, the reset test and `run.sh`, which runs both in Icarus |
 | `flow/` | the control block's flow configuration, constraints, report script and `run.sh`, which runs the kit's stock OpenROAD flow |
 | `model/` | the Verilog-A behavioural model `narzcd.va` |
-| `signoff/` | `narzcd.toml` (the locked rows on the extracted blocks, the model bench and the own rows), `schematic.toml` (headroom at seven corners in every range and the crossing rows), `preamp.toml`, `ncap.toml` and `bias.toml` (one drawn block each), and `pending` |
+| `signoff/` | `narzcd.toml` (the locked rows on the extracted blocks, the model bench and the own rows), `schematic.toml` (headroom at seven corners in every range and the crossing rows), `preamp.toml`, `ncap.toml`, `bias.toml`, `stage2.toml` and `outstage.toml` (one drawn block each), `macro.toml` (the macro's DRC, LVS, LEF and its delay row), and `pending` |
 | `tests/` | tests of the project's own measurement and fit code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `tools/` | `model_bench.py` and `model_fit.py` (the model's block runs, fits and delay comparison), `model_sweeps.py` for `make sweeps`, `curves.py` and `plots.py` for `make curves` and `make plots`, `cell_effect.py` for `make cell-effect`, `layout_png.py` for `make pictures` |
+| `tools/` | `model_bench.py` and `model_fit.py` (the model's block runs, fits and delay comparison), `model_sweeps.py` for `make sweeps`, `curves.py` and `plots.py` for `make curves` and `make plots`, `cell_effect.py` for `make cell-effect`, `layout_png.py` for `make pictures`, `macro_wiring.py` for the top-level wiring that `make macro` prints |
 | `doc/` | the [datasheet](doc/datasheet.md), design review, design notes, the behavioural model's description, the noise estimate, recorded curves and sweeps in `doc/data/`, plots and layout pictures in `doc/img/` |

@@ -127,7 +127,7 @@ Two halves of three fingers in the order A B B A put a drain at both ends of the
 `let` vectors made after an `op` were gone after the following `ac`, so the preamplifier bench keeps its output level in a control variable.
 
 ### DC sweeps under the kit's compatibility mode
-With `ngbehavior=hsa`, which the sign-off runs set, every point of a DC sweep costs a whole operating point (75 ms against 0.7 ms without it, zout deck at tt), and a zout run with its 601-point sweep for the trip point took 45 s instead of 2 s. The 640 zout runs would have taken about 19 minutes on 8 cores. The zout and headroom benches now find the trip point by bisection on operating points (`trip_op.ctl`, 18 operating points, about 4 s a run), which also gives a finer trip point than the 0.1 mV sweep.
+With `ngbehavior=hsa`, which the sign-off runs set, every point of a DC sweep costs a whole operating point (75 ms against 0.7 ms without it, zout deck at tt), and a zout run with its 601-point sweep for the trip point took 45 s instead of 2 s. The 640 zout runs would have taken about 19 minutes on 8 cores. The zout and headroom benches now find the trip point by bisection on operating points (`trip_op.ctl`, 18 operating points, about 4 s a run), which also gives a finer trip point than the 0.1 mV sweep. With hysteresis the headroom bench later moved to ramps and held transients (next section).
 
 ### A start-up error that voided the function runs
 The function bench printed a line starting with `error:` when OUT was not low at the start. Sign-off takes such a line as a failed run, so the swapped-inputs fault, whose OUT starts high, gave no value instead of a count of errors, and the fault was not caught. The line now reads `start: OUT is not low`, and it still counts as one error.
@@ -228,7 +228,6 @@ A Tcl `error` in a script leaves Magic's exit status at 0, so a build with a fai
 ### Delay and model after the third range
 On the drawn core the fast-range delay at tt went from 3.29 to 4.29 ns, 0.75 ns of it from the second-stage pair at l = 0.5 um and the rest from the two-row pair's drain strips, and the low-power delay at ss_cold from 18.1 to 21.5 ns (signoff run of `signoff/narzcd.toml`, extracted core). The model, refitted at each corner with its equations unchanged, now agrees within 1.54 to 10.1%, worst in the low-power range at ss_cold, where its falling delay is 10% short.
 
-
 ## Control block
 
 ### One clock gate on the free-running clock
@@ -259,3 +258,50 @@ With these changes the second run took 1603 s, with the flow stopped early (next
 
 ### The flow under a parallel make
 With the configurations run by `make --jobs --keep-going`, the flow's own `make` inherited both flags through MAKEFLAGS, ran its steps out of order and stopped on "No rule to make target 2_1_floorplan.sdc". `flow/run.sh` clears the calling make's flags before it starts the flow.
+
+## Second stage, output stage, macro and benches
+
+### Mirror strap across the row
+A sign error drew the second-stage mirror's end-strip metal 1 strap the full width of the row, which tied X and the mirror's gate line to VSS, and LVS reported VSS and X shorted. The strap now ends at the outer finger on its own side.
+
+### A centroid check that passes a wrong order
+The pair's order A B B A over A B B A has the same centroids as A B B A over B A A B, so the centroid check alone passed it. The second stage's script also checks that every column holds one finger of each device, and that order now stops the build.
+
+### Drawn second stage slower than its schematic
+With the drawn second stage the fast-range delay at ss_hot is 5.674 ns at CM 0 V against 5.111 ns with its schematic (signoff sim of the delay bench on the leaf blocks, the other blocks extracted), 0.56 ns against the 0.3 ns allowed. Keeping only the couplings inside the kit generator's device cells, with every route removed, still gives +0.264 ns: the generator contacts the diffusion along the full 10 um of each strip beside the gate, which the schematic does not model. The two-row pair's extra drain strip costs 0.045 ns. X and MIRROR routed over the common-source strips saved 0.02 ns and were not kept. Fewer diffusion contacts would lower the extracted capacitance, but the diffusion resistance that they add is not extracted with capacitance-only parasitics, so the figure would flatter the circuit. The miss stands open in `signoff/pending`.
+
+### Output stage against its delay budget
+From X at the balance point to OUT, the output stage's falling edge takes 1.31 to 1.67 ns at the four corners (extracted output stage, exploratory step test in the block bench), against 0.5 ns in the plan's delay table (1.0 ns in the fix of review finding R8). A broken mirror that raises the trip point makes the worst delay shorter, so no delay row could catch it. The output stage's row judges its trip point instead, the input step between X crossing the mirror's diode voltage and OUT rising, within a tenth of the 1 mV systematic trip point.
+
+### DC sweeps at the cold corners
+At the cold corners every point of a DC sweep of the output stage fell back to gmin stepping (674,000 iterations, about 155 s a run at ff_cold). A 40 us transient ramp takes about 4 s a run.
+
+### Top-level wiring on OP and OM
+The first macro ran OP and OM up both sides of the preamplifier from its pins at the load heads, 23.4 um either side of the axis, with separate branches across to the cell and to the second stage: 91.3 um of metal 4 each, 9.26 and 9.11 fF of top-level wiring against the 6 fF budget (`make macro`, flat extraction). A shared trunk in over the preamplifier's top edge and up the second stage's pin line, with a short branch across to the cell, cut the route to 79.9 um, but the wiring only to 9.05 and 9.00 fF. The route that is kept runs in along the load heads and up the pin line over the preamplifier (79.9 um, 9.07 and 8.97 fF), for the reason in the next note. About 6.5 fF of each is metal 4 over the substrate and 1.3 fF the crossings with PB2 and PB3, which both outputs share alike. The preamplifier's outputs leave it at mid-height and far from its axis, and the cell's pins sit 8 um inside its 28 um height, so any tree that reaches both blocks on the axis is about 60 um long. The budget needs the outputs brought out at the pair's end of the preamplifier, which the drawn preamplifier does not allow, and the miss stands open in `signoff/pending`.
+
+### OUT coupled into OM alone
+With OP and OM up the preamplifier's two ends, OM crossed the preamplifier's OUT line on metal 3 and OP did not, since that line starts 13.6 um left of the axis. The flat extraction gave 0.205 fF from OUT into OM and none into OP. In the zout bench, which holds the whole comparator at its trip point, that loop through the output stage and the inverter peaked the preamplifier's gain by 2.33 dB at ss_hot in the fast range (2.35 dB at tt) against the 2 dB limit, where the same blocks without top-level wiring showed none (signoff sim of the zout bench, nominal devices). OP and OM now go up the second stage's pin line, 11.93 um either side of the axis, and both cross the OUT, FAST and DCMB lines alike: 0.111 fF from OUT into OP and 0.117 fF into OM, and no peaking at ss_hot or tt.
+
+### Top-level wiring on OUT
+OUT runs from the kit inverter beside the second stage's mirror row down to the hysteresis switches at the preamplifier's far edge (68 um) and out to the right edge (20 um), 9.63 fF against its 8 fF budget. The output stage must sit beside the mirror row for matching, and the macro's width is set by the bias block, so neither run can be shortened much. The miss stands open in `signoff/pending`.
+
+### Flat net names in lower case
+The macro's flat extraction names its top-level nets in lower case (op, pb1), while each block's extraction keeps the schematic's spelling, so the wiring report found no net OP. It now reads every name in lower case.
+
+### Pins short of the lower edge
+A route drawn by Magic's box ends half its width past its last point, so the metal-3 wires of the lower-edge pins ran 0.15 um below their pins and the macro's outline lay below every pin on that edge. The wires now end at the pins' lower edge.
+
+### Block pins moved under the macro
+The second stage's pins moved when its layout was finished (OP and OM 0.5 um lower, VDD 4.2 um higher, X on metal 3), and the macro's LVS then failed on unmatched OP, OM and an n-well off VDD. The macro script reads its block pins from constants taken off each block's script, so these were brought up to date, and a block change that moves a pin shows up as a macro LVS failure in `make macro`.
+
+### The headroom bench's state at a trip point with hysteresis
+With hysteresis both states of OUT exist between the trip points, and the headroom bench's bisection on operating points read whichever state the solver reached. At the cold corners at code 3 three operating points converged only through ngspice's transient fallback, and at ss_cold the bisection put the falling trip point on the rising one (both -0.073 mV). A nodeset on OUT, XB and X does not choose the state either: Newton's method does not converge there directly, and gmin stepping starts again from zero. Under the kit's compatibility mode a DC sweep solves every point afresh, so it cannot approach from one side (it lost the high state at -13.5 mV at ff_cold_high). The bench now finds both trip points with the 2 mV/us ramp of `trip.ctl`, and reads each trip point in a transient that starts 50 mV outside it, on the side of the state being read, ramps to 0.5 mV inside and holds 3 us. The other reads are operating points where one state exists, and the run stops when OUT is in the wrong state. `optran 1 1 1 0 10u 0` turns the transient fallback off and keeps gmin and source stepping, so a failed operating point stops the run (signoff sim of the headroom bench on `signoff/schematic.toml`, seven corners, no transient fallback in 56 runs).
+
+### Headroom 50 mV below the falling trip
+The new bench reads 50 mV below the falling trip point with OUT low, which at code 3 is 68 mV below code 0's trip. At ff_hot the input pair keeps 27.5 mV there (CM 0 V) and the second-stage device on the mirror's diode side 40.2 mV (CM 0.3 V, supply 50 mV low), against the 50 mV of the headroom row (signoff sim of the headroom bench, schematic). The old bench read 50 mV from whichever trip its bisection reached and never saw this. The locked corners keep 79.5 mV at least (ss_hot, CM 0 V, the same read). No change has been tried yet, and the miss stands open in `signoff/pending`.
+
+### Shorter trip searches
+The offset bench's coarse ramp spans 20 mV either side (about 8 sigma at tt, against 7.05 mV for the largest sample seen) in 0.5 mV steps, and its fine ramp 1.5 mV either side at 1 mV/us in 20 uV steps. The hysteresis bench's coarse ramp runs from -40 to +20 mV, and its fine ramp 2 mV either side of each trip at 1 mV/us, ten times faster between them. The offset runs went from 2112 to 525 time points and the hysteresis runs from 8352 to 3267. The systematic trip points moved by 0.77 uV at most, the 40-sample sigma at tt by 0.05 uV, and the hysteresis by 0.38% at most (signoff sim of both benches at the four corners). The old fine step of (6 mV + hysteresis)/500 had read the hysteresis at ss_hot, code 3, 60 to 80 uV low, so part of that move is a correction. The delay bench's first hold went from 4 to 2 times the range's limit with the delays unchanged. Halving its recovery holds moved the falling delay by 0.6% in the low-power and discontinuous ranges, where PB3 settles slowly, so they stay at 10 times the limit.
+
+### Trip points in two references
+`trip.ctl` returns trip points relative to the common mode, while `trip_op.ctl` returns absolute inputs, so the headroom bench's first hold at CM 0.3 V went to 36 mV absolute until the common mode was added.
