@@ -7,10 +7,11 @@ import sys
 RAW_FILE = "noise_devices.raw"
 FREQUENCY = 1e6
 
-# resistor elements under the preamplifier instance: the res_high_po loads, which the
-# kit's model splits into rhead and rbody, in the schematic and the extracted netlist alike
-LOAD_PREFIX = "onoise_r.xdut.xpre."
-PART_SUFFIXES = ("_thermal", "_1overf")
+# the res_high_po loads, which the kit's model splits into rhead and rbody. The preamplifier's
+# loads are the only res_high_po in narzcd, so they are found by that split whether the
+# macro is hierarchical (xdut.xpre.xrp1.rbody) or its flat extraction (xdut.x3.x0.rbody).
+LOAD_PREFIX = "onoise_r.xdut."
+LOAD_PARTS = ("rhead", "rbody")
 
 
 def read_raw(path):
@@ -48,9 +49,9 @@ def load_share(names, points, frequency=FREQUENCY):
     point = next((p for p in points if abs(p[column["frequency"]] / frequency - 1) < 1e-6), None)
     if point is None:
         raise ValueError(f"no point at {frequency:g} Hz")
-    loads = [name for name in names if name.startswith(LOAD_PREFIX) and not name.endswith(PART_SUFFIXES)]
+    loads = [name for name in names if name.startswith(LOAD_PREFIX) and name.split(".")[-1] in LOAD_PARTS]
     if not loads:
-        raise ValueError(f"no noise contribution under {LOAD_PREFIX}")
+        raise ValueError(f"no res_high_po noise contribution under {LOAD_PREFIX}")
     total = point[column["onoise_spectrum"]] ** 2
     if not total > 0:
         raise ValueError("the output noise is not positive")

@@ -79,8 +79,14 @@ def test_schematic_and_extracted_names_both_count(case):
     assert noise_share.load_share(schematic_only, reduced) == pytest.approx(9.0)
 
 
+def test_flat_macro_names_count(case):
+    names, points = noise_share.read_raw(case("known"))
+    flat = [name.replace("xdut.xpre.x6.x0.", "xdut.x17.x0.") for name in names]
+    assert noise_share.load_share(flat, points) == pytest.approx(25.0)
+
+
 def test_no_load_resistors_fails(case):
-    with pytest.raises(ValueError, match="no noise contribution under onoise_r.xdut.xpre."):
+    with pytest.raises(ValueError, match="no res_high_po noise contribution under onoise_r.xdut."):
         share_of(case("no_loads"))
 
 

@@ -89,7 +89,7 @@ The discontinuous range has own rows with the limits that the specification sets
 | Start-up | 0 errors | 0 | startup, every corner | met |
 | Model delay agreement | at most 15% | not built | model | open |
 
-The model's discontinuous range comes with the drawn second stage, so `model_delay_dcm` stands in `signoff/pending`. The zout rows judge the negative-capacitance cell, which is off in the discontinuous range, so they run in the fast and low-power ranges only. The range_change row runs every change between the three ranges in one run and prints the glitch of OUT after each. OUT glitches for at most 28.0 ns (ss_hot, +10 mV, CM 0 V, fast to discontinuous range) and is valid again well inside the settling time. The control block drives the static pins in that run, and READY rises 1.29 us or more after OUT and the bias lines have settled.
+The zout rows judge the negative-capacitance cell, which is off in the discontinuous range, so they run in the fast and low-power ranges only. The range_change row runs every change between the three ranges in one run and prints the glitch of OUT after each. OUT glitches for at most 28.0 ns (ss_hot, +10 mV, CM 0 V, fast to discontinuous range) and is valid again well inside the settling time. The control block drives the static pins in that run, and READY rises 1.29 us or more after OUT and the bias lines have settled.
 
 | Hysteresis (mV), extracted macro | Code 1 | Code 2 | Code 3 | Nominal at the corner's temperature |
 |---|---|---|---|---|

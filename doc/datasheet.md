@@ -272,7 +272,7 @@ The input pair gives about two thirds of the noise power in the fast range. The 
 
 ## Behavioural model
 
-`model/narzcd.va` is a Verilog-A model for OpenVAF of the fast and low-power ranges, written with smooth functions and `ddt` only. The model bench wraps it in a subcircuit with the ports of `narzcd`, where DCM, HYS1 and HYS0 are left open. The discontinuous range comes into the model with the drawn second stage, and its row stands in `signoff/pending` until then. It holds:
+`model/narzcd.va` is a Verilog-A model for OpenVAF of all three ranges, with the ports of `narzcd` in its order, written with smooth functions and `ddt` only. Each run of the model bench fits the range that its row names. It holds:
 
 - an input capacitance and an input offset for each range
 - a supply coupling into the input offset, with a low- and a high-frequency part either side of a pole, and a square term
@@ -281,7 +281,9 @@ The input pair gives about two thirds of the noise power in the fast range. The 
 - the output stage as an NMOS in the EKV form against a pull-up current, with a capacitance at XB
 - the kit inverter with its threshold and drive
 - the supply current of each range and of the cell, with every current scaled by the reference at IBIAS
-- the range select, which follows FAST through a first-order lag of 200 ns
+- the range select, which follows FAST and DCM through a first-order lag of 200 ns, DCM winning whatever FAST is
+- the hysteresis of the discontinuous range, a step of the input for each code switched in smoothly with OUT, so that only the falling trip point moves
+- the gate-drain capacitance of the output stage between X and XB, and a kick of X into the preamplifier output over its whole range
 
 The model bench (`tools/model_bench.py`, bench model in signoff/narzcd.toml) runs block fixtures from the netlist of the run at the run's corner. DC points give the gain, the trip point and the thresholds of each stage, AC runs give the zero, pole pair and input capacitance and the supply coupling against frequency, step runs of each block give the loading factors, the kick, the share of the loading's change returned as charge and the capacitances, and the trip points at VDD plus and minus 50 mV give the low-frequency and square supply terms. The range lag is not fitted, so the model does not stand for the range-change time. [doc/model.md](model.md) gives every equation and what it is fitted to. The bench then runs the fitted model and the transistors on the delay bench's stimulus and prints `delay_error_pct`, the larger of the absolute errors of the rising and falling delays.
 
@@ -370,7 +372,6 @@ Three sigma of the random offset and the largest systematic shift come to about 
 - The preamplifier gain in the discontinuous range is 3.92 to 5.01 (signoff run of signoff/preamp.toml, row preamp_gain_dcm, extracted preamplifier), below the 4.5 of the fast and low-power ranges. The input pair runs in moderate inversion there, and its headroom at ff_hot holds the output level down, so a larger load would take the pair out of saturation. The offset sigma of the range is still 2.27 mV, and the row stands open in `signoff/pending`.
 - The PMOS bias diodes reach a VSG of 1.223 V at ss_cold in the fast range (signoff run of signoff/bias.toml, bench bias_lines, extracted bias), above the 1.2 V budget of the design's headroom table. The NMOS legs keep their margin and the headroom row is met, and this stands open in `signoff/pending`.
 - The hysteresis steps track temperature less than T/300 K does: -20.0% of the scaled nominal at ss_hot for code 3, and -21.9% at ss, 125 C with low passives in a schematic run made once outside CI.
-- The behavioural model covers the fast and low-power ranges only.
 - The control block's self-checking bench and reset test run on its RTL with the kit's clock-gate model. The routed netlist is simulated only in the flow bench's idle run, which checks its outputs in the idle state.
 - The control block's idle current of 0.720 uA leaves out the charge of its clk net (about 0.6 uA at 50 MHz), which the converter's clock tree supplies.
 - READY's margin, like the settling time, was not run at the crossings that the four corners leave out.
