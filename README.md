@@ -51,60 +51,60 @@ Every combination of the static pins gives exactly one range. The discontinuous 
 
 ## Results
 
-The preamplifier, the cell and the bias block are drawn, and every row of `signoff/narzcd.toml` simulates their extracted netlists (capacitance only) with the second stage, the output stage and the kit inverters as schematic. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 1604 s). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
+Every block is drawn, and every row of `signoff/narzcd.toml` simulates the flat extraction of the macro (capacitance only), with every top-level wire. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 3853 s) and are from the flat extracted macro. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
 
 | Row | Limit | Result | Bench, worst case | Status |
 |---|---|---|---|---|
-| Fast-range delay | at most 8 ns | 3.65 to 5.02 ns | delay, ss_hot, CM 0.3 | met |
-| Low-power-range delay | at most 40 ns | 16.20 to 21.52 ns | delay, ss_cold, CM 0 | met |
-| Fast-range delay at typical (stretch) | 5 ns | 4.27 to 4.29 ns | delay, tt, CM 0 | met |
+| Fast-range delay | at most 8 ns | 4.38 to 6.00 ns | delay, ss_hot, CM 0.3 | met |
+| Low-power-range delay | at most 40 ns | 20.27 to 26.48 ns | delay, ss_cold, CM 0 | met |
+| Fast-range delay at typical (stretch) | 5 ns | 5.13 to 5.15 ns | delay, tt, CM 0 | missed (stretch, gates nothing) |
 | Fast-range supply current | at most 360 uA | 230.2 uA | idd, tt, CM 0 | met |
 | Low-power supply current | at most 60 uA | 50.6 uA | idd, tt, CM 0 | met |
-| Offset sigma, 40 samples | at most 4 mV | 2.23 to 2.27 mV | offset, tt, fast range, CM 0.3 | met |
-| Trip shift, 10 MHz ripple | at most 3 mV | at most 0.013 mV | ripple, ss_hot, low-power, CM 0.3 | met |
-| Trip shift, 50 MHz ripple (stretch) | 3 mV | at most 0.029 mV | ripple, ss_hot, low-power, CM 0 | met |
-| Least real part of the output impedance, 40 samples | above 0 ohm | 9.14 ohm | zout, ss_hot, fast, CM 0 | met |
-| Peaking, 40 samples | at most 2 dB | 0.70 dB | zout, ss_cold, low-power, CM 0.3 | met |
+| Offset sigma, 40 samples | at most 4 mV | 2.26 to 2.35 mV | offset, tt, fast range, CM 0.3 | met |
+| Trip shift, 10 MHz ripple | at most 3 mV | at most 0.013 mV | ripple, ss_hot, low-power, CM 0 | met |
+| Trip shift, 50 MHz ripple (stretch) | 3 mV | at most 0.017 mV | ripple, ff_cold, low-power, CM 0 | met |
+| Least real part of the output impedance, 40 samples | above 0 ohm | 6.55 ohm | zout, ss_hot, fast, CM 0 | met |
+| Peaking, 40 samples | at most 2 dB | 0.46 dB | zout, ff_cold, fast, CM 0.3 | met |
 | Function at typical | 0 errors | 0 | function, tt | met |
 | Function | 0 errors | 0 | function, every corner | met |
 | Start-up | 0 errors | 0 | startup, every corner | met |
-| Model delay agreement | at most 15% | 1.54 to 10.2% | model, ss_cold, low-power, CM 0 | met |
-| Systematic trip point (own row) | -1 to +1 mV | -0.07 to +0.15 mV | offset with nominal devices, ss_hot, low-power, CM 0 | met |
-| Settling after a range change, six changes (own row) | at most 2 us | 0.95 to 1.27 us | range_change, ss_hot, fast to discontinuous | met |
-| READY after OUT is valid, six changes and a code change (own row) | at least 0 us | 1.29 to 1.61 us | range_change, ss_hot, fast to discontinuous | met |
+| Model delay agreement | at most 15% | 2.18 to 8.27% | model, ss_cold, low-power, CM 0.3 | met |
+| Systematic trip point (own row) | -1 to +1 mV | -0.07 to +0.14 mV | offset with nominal devices, ss_hot, low-power, CM 0 | met |
+| Settling after a range change, six changes (own row) | at most 2 us | 1.05 to 1.41 us | range_change, ss_hot, -10 mV, CM 0.3 | met |
+| READY after OUT is valid, six changes and a code change (own row) | at least 0 us | 1.15 to 1.51 us | range_change, ss_hot, -10 mV, CM 0.3 | met |
 | Share of the poly loads in the noise at 1 MHz (own row, tt) | at least 3% | 13.4 to 15.3% | noise, fast range, CM 0 | met |
 
 The discontinuous range has own rows with the limits that the specification sets for each range, and its own delay, current and hysteresis rows. All run in `signoff/narzcd.toml` on the extracted macro at code 0 unless the row names a code.
 
 | Row (own) | Limit | Result | Bench, worst case | Status |
 |---|---|---|---|---|
-| Delay, codes 0 and 3 | at most 100 ns | 37.8 to 52.5 ns | delay, ss_cold, code 0, CM 0 | met |
+| Delay, codes 0 and 3 | at most 100 ns | 47.0 to 64.4 ns | delay, ss_cold, code 0, CM 0.3 | met |
 | Supply current, either FAST | at most 30 uA | 23.7 uA | idd, tt, CM 0 | met |
-| Hysteresis, codes 1 to 3 | within 25% of 5, 10 and 17 mV times T/300 K | -20.0 to +16.1% | hysteresis, ss_hot, code 3, CM 0.3 | met |
-| Rising trip point against code 0 | within 1 mV | at most 0.031 mV | hysteresis, ss_cold, CM 0 | met |
-| Offset sigma, 40 samples | at most 4 mV | 2.27 mV | offset, tt, CM 0.3 | met |
-| Systematic trip point | -1 to +1 mV | +0.01 to +0.20 mV | offset with nominal devices, ss_hot, CM 0 | met |
-| Trip shift, 10 MHz ripple | at most 3 mV | at most 0.018 mV | ripple, ss_cold, CM 0 | met |
+| Hysteresis, codes 1 to 3 | within 25% of 5, 10 and 17 mV times T/300 K | -19.5 to +16.9% | hysteresis, ss_hot, CM 0.3 | met |
+| Rising trip point against code 0 | within 1 mV | at most 0.016 mV | hysteresis, tt, CM 0 | met |
+| Offset sigma, 40 samples | at most 4 mV | 2.37 mV | offset, tt, CM 0.3 | met |
+| Systematic trip point | -1 to +1 mV | -0.00 to +0.19 mV | offset with nominal devices, ss_hot, CM 0 | met |
+| Trip shift, 10 MHz ripple | at most 3 mV | at most 0.024 mV | ripple, ss_hot, CM 0 | met |
 | Function, with 4 mVpp of 20 MHz ringing at code 2 | 0 errors | 0 | function, every corner | met |
 | Start-up | 0 errors | 0 | startup, every corner | met |
-| Model delay agreement | at most 15% | not built | model | open |
+| Model delay agreement, code 3 | at most 15% | 4.90 to 7.27% | model, ss_hot, CM 0.3 | met |
 
-The zout rows judge the negative-capacitance cell, which is off in the discontinuous range, so they run in the fast and low-power ranges only. The range_change row runs every change between the three ranges in one run and prints the glitch of OUT after each. OUT glitches for at most 28.0 ns (ss_hot, +10 mV, CM 0 V, fast to discontinuous range) and is valid again well inside the settling time. The control block drives the static pins in that run, and READY rises 1.29 us or more after OUT and the bias lines have settled.
+The zout rows judge the negative-capacitance cell, which is off in the discontinuous range, so they run in the fast and low-power ranges only. The range_change row runs every change between the three ranges in one run and prints the glitch of OUT after each. OUT glitches for at most 25.2 ns (ss_hot, +10 mV, CM 0 V, fast to discontinuous range) and is valid again well inside the settling time. The control block drives the static pins in that run, and READY rises 1.15 us or more after OUT and the bias lines have settled.
 
 | Hysteresis (mV), extracted macro | Code 1 | Code 2 | Code 3 | Nominal at the corner's temperature |
 |---|---|---|---|---|
-| tt (27 C) | 5.05 to 5.08 | 10.76 to 10.80 | 16.62 to 16.69 | 5.0, 10.0, 17.0 |
-| ss_cold (-40 C) | 4.20 to 4.25 | 8.84 to 8.91 | 13.62 to 13.73 | 3.9, 7.8, 13.2 |
-| ss_hot (125 C) | 5.48 to 5.51 | 11.74 to 11.78 | 18.06 to 18.12 | 6.6, 13.3, 22.6 |
-| ff_cold (-40 C) | 4.20 to 4.27 | 8.95 to 9.02 | 13.87 to 14.01 | 3.9, 7.8, 13.2 |
+| tt (27 C) | 5.11 to 5.14 | 10.82 to 10.86 | 16.69 to 16.77 | 5.0, 10.0, 17.0 |
+| ss_cold (-40 C) | 4.25 to 4.30 | 8.90 to 8.98 | 13.69 to 13.83 | 3.9, 7.8, 13.2 |
+| ss_hot (125 C) | 5.56 to 5.57 | 11.85 to 11.88 | 18.16 to 18.22 | 6.6, 13.3, 22.6 |
+| ff_cold (-40 C) | 4.27 to 4.32 | 9.00 to 9.09 | 13.93 to 14.07 | 3.9, 7.8, 13.2 |
 
-Sign-off labels these rows "on the schematic" only because the kit inverter that loads OUT in the benches (`sky130_fd_sc_hd__inv_4`) has no layout. The model row compares the Verilog-A model, fitted at each corner to block runs of the same netlists, with the transistors on the delay bench's stimulus ([doc/model.md](doc/model.md)). The [datasheet](doc/datasheet.md) gives every figure over the corners, the curves, the model sweeps of `make sweeps` and how to use narzcd in a converter.
+Sign-off labels these rows "on the schematic" only because the kit inverter that loads OUT in the benches (`sky130_fd_sc_hd__inv_4`) has no layout. The model rows compare the Verilog-A model, fitted at each corner to block runs of the extracted blocks with the macro's top-level wiring, with the flat extracted macro on the delay bench's stimulus ([doc/model.md](doc/model.md)). The [datasheet](doc/datasheet.md) gives every figure over the corners, the curves, the model sweeps of `make sweeps` and how to use narzcd in a converter.
 
-The headroom rows (own, at least 50 mV) run in `signoff/schematic.toml`, since they read device operating points by instance name. In the fast and low-power ranges the row is met at the four locked corners, with 52.7 mV at least (input pair at ss_hot, low-power, CM 0 V), and at the crossings ss_hot_low and ff_cold_high. It misses at ff_hot, where the cross-coupled cell device whose gate goes low is in triode 50 mV past the trip (-101.9 mV, low-power, CM 0.3 V). The discontinuous range's row, at codes 0 and 3, is met at all seven corners with 66.9 mV at least (second-stage diode-side device at ff_hot, code 3, CM 0.3 V). `signoff/pending` lists the miss with its attempts.
+The headroom rows (own, at least 50 mV) run in `signoff/schematic.toml`, since they read device operating points by instance name. In the fast and low-power ranges the row is met at the four locked corners, with 52.7 mV at least (input pair at ss_hot, low-power, CM 0 V), and at the crossings ss_hot_low and ff_cold_high. It misses at ff_hot, where the cross-coupled cell device whose gate goes low is in triode 50 mV past the trip (-101.9 mV, low-power, CM 0.3 V). With hysteresis the bench reads each trip point in the state of OUT that it approaches from (OUT high at the falling trip and above it, OUT low at the rising trip and below it), and no operating point is left to ngspice's transient fallback. The discontinuous range's row, at codes 0 and 3, is met at the four locked corners with 79.5 mV at least (ss_hot, CM 0 V) and at the crossings ss_hot_low and ff_cold_high. It misses at ff_hot at code 3, 50 mV below the falling trip with OUT low, where the input pair keeps 27.5 mV (CM 0 V). `signoff/pending` lists both misses.
 
-The crossings that the locked corners leave out (ff at 125 C and 1.62 V with high passives, ss at 125 C with low passives, ff at -40 C and 1.98 V with high passives) have their own rows in `signoff/schematic.toml`, on the schematic. Delay (at most 4.37 ns fast, 17.4 ns low-power and 39.0 ns discontinuous), function in every range, output impedance (least real part 11.2 ohm, peaking at most 1.04 dB) and the systematic trip point (-0.05 to +0.39 mV) are met there.
+The crossings that the locked corners leave out (ff at 125 C and 1.62 V with high passives, ss at 125 C with low passives, ff at -40 C and 1.98 V with high passives) have their own rows in `signoff/schematic.toml`, on the schematic. Delay (at most 4.19 ns fast, 16.2 ns low-power and 36.7 ns discontinuous), function in every range, output impedance (least real part 11.8 ohm, peaking at most 1.11 dB) and the systematic trip point (-0.05 to +0.39 mV) are met there. These rows run on the schematic, without top-level wiring, so their delays are shorter than those of the flat macro.
 
-Each drawn block has a configuration of its own with rows on the block alone, from a block bench (extracted):
+Each drawn block has a configuration of its own with rows on the block alone, from a block bench, with the block extracted and the blocks around it on the schematic:
 
 | Configuration | Row | Limit | Result | Worst case | Status |
 |---|---|---|---|---|---|
@@ -112,12 +112,14 @@ Each drawn block has a configuration of its own with rows on the block alone, fr
 | `signoff/preamp.toml` | the same in the discontinuous range, either FAST (preamp_gain_dcm) | at least 4.5 | 3.92 to 5.01 | tt, CM 0.3 | open |
 | `signoff/ncap.toml` | negative capacitance of the cell at 10 MHz, outputs at 0.38 V (cell_capacitance) | at least 10 fF | 21.0 to 28.8 fF | ff_cold, fast | met |
 | `signoff/bias.toml` | largest error of the line currents against their ratios, three ranges (line_currents) | at most 10% | 1.7 to 4.4% | ss_hot, discontinuous | met |
+| `signoff/stage2.toml` | time from OP and OM crossing to X at the mirror's diode voltage, each direction, fast range (stage2_x) | at most 1.5 ns | 0.86 to 1.29 ns | ss_hot, CM 0 | met |
+| `signoff/outstage.toml` | input step between X crossing the mirror's diode voltage and OUT rising, slow ramp, fast range (outstage_trip) | within 100 uV | -67.5 to +0.5 uV | ff_cold, CM 0.3 | met |
 
 The preamplifier's bandwidth with the cell is 66 to 206 MHz over the locked corners in the fast and low-power ranges and 12.5 to 24 MHz in the discontinuous range (preamp_ac, extracted). The discontinuous range's gain is the output level over the input pair's step for one neper of current ratio, and the input pair's headroom at ff_hot holds the level down, so the gain row of that range stands open with three attempts in `signoff/pending` ([doc/design_notes.md](doc/design_notes.md)).
 
 ### The negative-capacitance cell
 
-`make cell-effect` runs the delay bench at tt in the fast range with the cell working at the normal 10 uA reference, and the same bench with the cell's current sources held off (PB2 tied to VDD) at a reference of 10, 12, 14 and 16 uA. Its output (preamplifier, cell and bias extracted):
+`make cell-effect` runs the delay bench at tt in the fast range with the cell working at the normal 10 uA reference, and the same bench with the cell's current sources held off (PB2 tied to VDD) at a reference of 10, 12, 14 and 16 uA. Its output below is from the run before the macro was drawn (preamplifier, cell and bias extracted, the second stage and the output stage on the schematic with estimated wire loads), and it has not been run again on the flat macro:
 
 | CM (V) | Cell | IBIAS (uA) | Delay (ns) | Supply (uA) | Delay against the cell's |
 |---|---|---|---|---|---|
@@ -179,9 +181,11 @@ OP and OM are 1.2% apart, within the 10% that their matching allows. Their route
 
 ![narzcd macro](doc/img/narzcd.png)
 
+`signoff/macro.toml` checks the macro's DRC, LVS and LEF, and holds its fast-range delay at tt, both common modes, to 8 ns: 5.14 to 5.15 ns on the flat extracted macro (signoff run in the last CI run). Its planted fault, `tests/faults/fast_dcm_straps.patch`, exchanges the FAST and DCM pins on their straps in the script and the netlist alike, so LVS still matches and FAST high runs the discontinuous range. The row catches it at 57.9 to 58.0 ns. The second stage's fault swaps its pair's gates (stage2_x 29.4 to 30.2 ns against 1.5 ns) and the output stage's draws its pull-up at twice its width (outstage_trip +346 to +915 uV against 100 uV), each in the block's schematic and script alike.
+
 ## Use
 
-The project needs `signoff`, the sign-off command of this workplace, with ngspice, Magic, OpenVAF, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` and the SKY130 PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that list is what remains to be built or met. The present state is SIGNOFF PASS for `signoff/ncap.toml` and `signoff/bias.toml`, and SIGNOFF OPEN for `signoff/narzcd.toml` (the model's discontinuous range is not built yet), `signoff/preamp.toml` (the discontinuous range's preamplifier gain) and `signoff/schematic.toml` (headroom at the crossing ff_hot).
+The project needs `signoff`, the sign-off command of this workplace, with ngspice, Magic, OpenVAF, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` and the SKY130 PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and that list is what remains to be built or met. The present state is SIGNOFF PASS for `signoff/narzcd.toml`, `signoff/macro.toml`, `signoff/ncap.toml`, `signoff/bias.toml`, `signoff/stage2.toml` and `signoff/outstage.toml`, and SIGNOFF OPEN for `signoff/preamp.toml` (the discontinuous range's preamplifier gain) and `signoff/schematic.toml` (headroom at the crossing ff_hot in every range). The project's own open items (the macro's top-level wiring budgets, the drawn second stage's delay against its schematic, the stretch delay at tt, the bias diodes' VSG and the CI wall time) stand in `signoff/pending` too.
 
 | Command | What it does |
 |---|---|
@@ -198,7 +202,7 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | `make logic` | the control block's self-checking bench and reset test in Icarus |
 | `make flow` | the control block through the OpenROAD flow into `build/flow`, with its slack, routing violations and idle current |
 
-`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 1604 s of wall time on 8 cores, with the configurations run side by side. That is over the 25 minutes that CI is held to, and it stands open in `signoff/pending`.
+`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 3853 s of wall time on 8 cores, with the configurations run side by side. That is over the 25 minutes that CI is held to, and it stands open in `signoff/pending`.
 
 ## Control block
 

@@ -22,7 +22,7 @@ A PMOS-input preamplifier with res_high_po loads drives a PMOS-input second stag
                           └──────────────────────────────────┘
 ```
 
-Every block is drawn in Magic and assembled with the kit inverter into the macro `narzcd`, 102.0 by 188.0 um, with a LEF for placement. The subcircuit is `narzcd` in [spice/narzcd.spice](../spice/narzcd.spice), with the ports in the order VDD VSS INP INM FAST DCM HYS1 HYS0 IBIAS OUT, and every figure below comes from the flat extraction of the macro unless it says otherwise.
+Every block is drawn in Magic and assembled with the kit inverter into the macro `narzcd`, 102.0 by 188.0 um, with a LEF for placement. The subcircuit is `narzcd` in [spice/narzcd.spice](../spice/narzcd.spice), with the ports in the order VDD VSS INP INM FAST DCM HYS1 HYS0 IBIAS OUT, and the README's results give every row on the flat extraction of the macro.
 
 ## Pins
 
@@ -70,38 +70,38 @@ Every figure below was taken with these conditions. The benches feed INP and INM
 
 The four corners are tt (tt, 1.80 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, high passives), ss_hot (ss, 1.62 V, 125 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives). Min and max are taken over these corners, both common modes (0 and 0.3 V) and, where the row names no range, the fast and low-power ranges. The discontinuous range has rows of its own, at code 0 unless a row names a code. Typ is the worst value at tt, or the range at tt for the two-sided trip-point row. A row that the specification bounds at tt alone has no min or max.
 
-Unless a row says otherwise, the figures come from the signoff run of signoff/narzcd.toml in the last whole CI run, which simulates the flat extraction of the macro (capacitance only) with every top-level wire. This netlist is called "extracted macro" below. Sign-off labels these rows "on the schematic" only because the kit inverter that loads OUT in the benches (`sky130_fd_sc_hd__inv_4`) has no layout.
+Unless a row says otherwise, the figures in this table, the curves and the sweeps were recorded in the CI run before the second stage, the output stage and the macro were drawn, from signoff/narzcd.toml on the extracted preamplifier, cell and bias (capacitance only) with the second stage, the output stage and the kit inverters as schematic. This netlist is called "extracted core" below. The README's results give every row again from the last CI run on the flat extracted macro, where the figures that moved most are the fast-range delay (4.38 to 6.00 ns), the low-power delay (20.27 to 26.48 ns), the discontinuous-range delay (47.0 to 64.4 ns), the least real part of the output impedance (6.55 ohm), the peaking (0.46 dB at most) and the model delay error (2.18 to 8.27%, and 4.90 to 7.27% in the discontinuous range at code 3).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Delay, fast range | 10 mV overdrive | 3.65 | 4.29 | 5.02 | ns | at most 8, and 5 at tt (stretch) | rows delay_fast and delay_fast_typical, extracted macro |
-| Delay, low-power range | 10 mV overdrive | 16.20 | 18.64 | 21.52 | ns | at most 40 | row delay_low, extracted macro |
-| Delay, discontinuous range | 10 mV overdrive, codes 0 and 3, each direction from its own trip point | 37.77 | 45.99 | 52.52 | ns | own row, at most 100 | row delay_dcm, extracted macro |
-| Supply current, fast range | 50 mV overdrive, IBIAS included | | 230.2 | | uA | at most 360 at tt | row idd_fast, extracted macro |
-| Supply current, low-power range | 50 mV overdrive, IBIAS included | | 50.6 | | uA | at most 60 at tt | row idd_low, extracted macro |
-| Supply current, discontinuous range | 50 mV overdrive, IBIAS included, either FAST | | 23.7 | | uA | own row, at most 30 at tt | row idd_dcm, extracted macro |
-| Supply current, fast range, four corners | 50 mV overdrive, operating point | 217.1 | 230.2 | 232.0 | uA | | bench model, block run, extracted macro |
-| Supply current, low-power range, four corners | 50 mV overdrive, operating point | 48.2 | 50.6 | 50.9 | uA | | bench model, block run, extracted macro |
-| Input offset, sigma | 40 mismatch samples, tt | | 2.27 | | mV | at most 4 | row offset_sigma, extracted macro |
-| Input offset, sigma, discontinuous range | 40 mismatch samples, tt, code 0 | | 2.27 | | mV | own row, at most 4 | row offset_sigma_dcm, extracted macro |
-| Trip point, nominal devices | mean of both ramp directions | -0.07 | -0.05 to +0.06 | +0.15 | mV | own row, -1 to +1 | row trip_systematic, extracted macro |
-| Trip point, nominal devices, discontinuous range | mean of both ramp directions, code 0 | +0.01 | +0.06 | +0.20 | mV | own row, -1 to +1 | row trip_systematic_dcm, extracted macro |
-| Hysteresis against its nominal times T/300 K | codes 1 to 3 | -20.0 | -2.3 to +7.9 | +16.1 | % | own row, within 25 | row hysteresis, extracted macro |
-| Rising trip point against code 0 | codes 1 to 3 | -0.031 | -0.021 to -0.007 | -0.002 | mV | own row, within 1 | row hysteresis_rise_shift, extracted macro |
-| Trip shift, 10 MHz supply ripple | 100 mVpp square on VDD | 0.000 | 0.005 | 0.013 | mV | at most 3 | row ripple_shift, extracted macro |
-| Trip shift, 10 MHz supply ripple, discontinuous range | 100 mVpp square on VDD | 0.001 | 0.001 | 0.018 | mV | own row, at most 3 | row ripple_shift_dcm, extracted macro |
-| Trip shift, 50 MHz supply ripple | 100 mVpp square on VDD | 0.003 | 0.019 | 0.029 | mV | 3 (stretch) | row ripple_shift_50mhz, extracted macro |
-| Least real part of the preamplifier output impedance | 1 kHz to 10 GHz, 40 samples, fast and low-power ranges | 9.1 | 10.6 | 23.2 | ohm | above 0 | row zout_real, extracted macro |
-| Peaking of the preamplifier gain | 40 samples, fast and low-power ranges | 0.10 | 0.45 | 0.70 | dB | at most 2 | row zout_peaking, extracted macro |
-| Decision errors on a zero-crossing waveform | | 0 | 0 | 0 | | 0 | rows function and function_typical, extracted macro |
-| Decision errors, discontinuous range | the same waveform at code 0, and a ramp with 4 mVpp of 20 MHz ringing at code 2 | 0 | 0 | 0 | | own row, 0 | row function_dcm, extracted macro |
-| Decision errors after a supply ramp | 10 us and 100 ns ramps, every range | 0 | 0 | 0 | | 0 | rows startup and startup_dcm, extracted macro |
-| Settling after a change of range | 10 mV overdrive either way, the six changes | 0.058 | 1.151 | 1.268 | us | own row, at most 2 | row range_change, extracted macro |
-| READY after OUT is valid | the six changes and a code change, narzcd_ctrl at 50 MHz | 1.292 | 1.409 | 1.611 | us | own row, at least 0 | row ready_margin, extracted macro, controller RTL in Icarus |
-| Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.46 | | nV/sqrt(Hz) | | bench noise, extracted macro, estimate from .noise |
-| Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 94.1 / 68.0 | | uV rms | | bench noise, extracted macro, estimate from .noise |
-| Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 62 | | fF | | bench model, block run, extracted macro |
-| Model delay error | 10 mV overdrive, fast and low-power ranges | 1.54 | 6.48 | 10.22 | % | at most 15 | row model_delay, model against extracted macro |
+| Delay, fast range | 10 mV overdrive | 3.65 | 4.29 | 5.02 | ns | at most 8, and 5 at tt (stretch) | rows delay_fast and delay_fast_typical, extracted core |
+| Delay, low-power range | 10 mV overdrive | 16.20 | 18.64 | 21.52 | ns | at most 40 | row delay_low, extracted core |
+| Delay, discontinuous range | 10 mV overdrive, codes 0 and 3, each direction from its own trip point | 37.77 | 45.99 | 52.52 | ns | own row, at most 100 | row delay_dcm, extracted core |
+| Supply current, fast range | 50 mV overdrive, IBIAS included | | 230.2 | | uA | at most 360 at tt | row idd_fast, extracted core |
+| Supply current, low-power range | 50 mV overdrive, IBIAS included | | 50.6 | | uA | at most 60 at tt | row idd_low, extracted core |
+| Supply current, discontinuous range | 50 mV overdrive, IBIAS included, either FAST | | 23.7 | | uA | own row, at most 30 at tt | row idd_dcm, extracted core |
+| Supply current, fast range, four corners | 50 mV overdrive, operating point | 217.1 | 230.2 | 232.0 | uA | | bench model, block run, extracted core |
+| Supply current, low-power range, four corners | 50 mV overdrive, operating point | 48.2 | 50.6 | 50.9 | uA | | bench model, block run, extracted core |
+| Input offset, sigma | 40 mismatch samples, tt | | 2.27 | | mV | at most 4 | row offset_sigma, extracted core |
+| Input offset, sigma, discontinuous range | 40 mismatch samples, tt, code 0 | | 2.27 | | mV | own row, at most 4 | row offset_sigma_dcm, extracted core |
+| Trip point, nominal devices | mean of both ramp directions | -0.07 | -0.05 to +0.06 | +0.15 | mV | own row, -1 to +1 | row trip_systematic, extracted core |
+| Trip point, nominal devices, discontinuous range | mean of both ramp directions, code 0 | +0.01 | +0.06 | +0.20 | mV | own row, -1 to +1 | row trip_systematic_dcm, extracted core |
+| Hysteresis against its nominal times T/300 K | codes 1 to 3 | -20.0 | -2.3 to +7.9 | +16.1 | % | own row, within 25 | row hysteresis, extracted core |
+| Rising trip point against code 0 | codes 1 to 3 | -0.031 | -0.021 to -0.007 | -0.002 | mV | own row, within 1 | row hysteresis_rise_shift, extracted core |
+| Trip shift, 10 MHz supply ripple | 100 mVpp square on VDD | 0.000 | 0.005 | 0.013 | mV | at most 3 | row ripple_shift, extracted core |
+| Trip shift, 10 MHz supply ripple, discontinuous range | 100 mVpp square on VDD | 0.001 | 0.001 | 0.018 | mV | own row, at most 3 | row ripple_shift_dcm, extracted core |
+| Trip shift, 50 MHz supply ripple | 100 mVpp square on VDD | 0.003 | 0.019 | 0.029 | mV | 3 (stretch) | row ripple_shift_50mhz, extracted core |
+| Least real part of the preamplifier output impedance | 1 kHz to 10 GHz, 40 samples, fast and low-power ranges | 9.1 | 10.6 | 23.2 | ohm | above 0 | row zout_real, extracted core |
+| Peaking of the preamplifier gain | 40 samples, fast and low-power ranges | 0.10 | 0.45 | 0.70 | dB | at most 2 | row zout_peaking, extracted core |
+| Decision errors on a zero-crossing waveform | | 0 | 0 | 0 | | 0 | rows function and function_typical, extracted core |
+| Decision errors, discontinuous range | the same waveform at code 0, and a ramp with 4 mVpp of 20 MHz ringing at code 2 | 0 | 0 | 0 | | own row, 0 | row function_dcm, extracted core |
+| Decision errors after a supply ramp | 10 us and 100 ns ramps, every range | 0 | 0 | 0 | | 0 | rows startup and startup_dcm, extracted core |
+| Settling after a change of range | 10 mV overdrive either way, the six changes | 0.058 | 1.151 | 1.268 | us | own row, at most 2 | row range_change, extracted core |
+| READY after OUT is valid | the six changes and a code change, narzcd_ctrl at 50 MHz | 1.292 | 1.409 | 1.611 | us | own row, at least 0 | row ready_margin, extracted core, controller RTL in Icarus |
+| Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.46 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
+| Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 94.1 / 68.0 | | uV rms | | bench noise, extracted core, estimate from .noise |
+| Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 62 | | fF | | bench model, block run, extracted core |
+| Model delay error | 10 mV overdrive, fast and low-power ranges | 1.54 | 6.48 | 10.22 | % | at most 15 | row model_delay, model against extracted core |
 | Preamplifier gain | cell and second stage as load, fast and low-power ranges | 4.53 | 4.66 | 6.25 | | own row, at least 4.5 | signoff/preamp.toml, row preamp_gain, extracted preamplifier, the rest schematic |
 | Preamplifier gain, discontinuous range | second stage as load, either FAST | 3.92 | 3.92 | 5.01 | | own row, at least 4.5 (open) | signoff/preamp.toml, row preamp_gain_dcm, extracted preamplifier, the rest schematic |
 | Preamplifier bandwidth, fast range | 3 dB | 127 | 162 | 206 | MHz | | signoff/preamp.toml, bench preamp_ac, extracted preamplifier, the rest schematic |
@@ -126,11 +126,11 @@ In the discontinuous range each code bit drives a pair of series NMOS switches, 
 | 3 | 17 | 16.62 to 16.69 | 13.62 to 13.73 | 18.06 to 18.12 | 13.87 to 14.01 |
 | Scale T/300 K | | 1.00 | 0.78 | 1.33 | 0.78 |
 
-The figures come from the signoff run of signoff/narzcd.toml, bench hysteresis (extracted macro, both common modes). The steps track temperature less than T does, because the input pair runs in moderate inversion at 4 uA a side: against the scaled nominal they are 2 to 8% high at tt, 3 to 16% high at the cold corners and 11 to 20% low at ss_hot. Code 0 leaves about 0.2 mV between the ramp directions, which is the decision time on the bench's 1 mV/us ramp. The rising trip point moves by at most 0.031 mV with the code.
+The figures come from the signoff run of signoff/narzcd.toml, bench hysteresis (extracted core, both common modes). The steps track temperature less than T does, because the input pair runs in moderate inversion at 4 uA a side: against the scaled nominal they are 2 to 8% high at tt, 3 to 16% high at the cold corners and 11 to 20% low at ss_hot. Code 0 leaves about 0.2 mV between the ramp directions, which is the decision time on the bench's 1 mV/us ramp. The rising trip point moves by at most 0.031 mV with the code.
 
 ![Trip points against the code at tt](img/hysteresis_tt.png)
 
-The rising and falling trip points of each code at tt, with the falling point that the nominal step gives (signoff sim run of signoff/narzcd.toml, bench hysteresis, extracted macro, data in `doc/data/hysteresis_tt.csv`).
+The rising and falling trip points of each code at tt, with the falling point that the nominal step gives (signoff sim run of signoff/narzcd.toml, bench hysteresis, extracted core, data in `doc/data/hysteresis_tt.csv`).
 
 In the fast and low-power ranges the hysteresis switches sit on load units that the second tap shorts, and the code has no effect.
 
@@ -140,7 +140,7 @@ All curves are at tt, from the runs named in their captions and in the comment l
 
 ![Input offset at tt, 40 mismatch samples](img/offset_tt.png)
 
-The offset of each of the 40 mismatch samples at tt, in the fast and low-power ranges and at both common modes (signoff sim run of signoff/narzcd.toml, bench offset, extracted macro, data in `doc/data/offset_tt.csv` and `doc/data/offset_tt_summary.csv`). The same seeds give nearly the same offsets in both ranges. The mean is -0.02 mV in the fast range and +0.03 mV in the low-power range, the sigma 2.27 and 2.23 mV, and the upper 95% bound of the sigma 2.80 and 2.75 mV. The samples lie between -4.28 and +6.10 mV.
+The offset of each of the 40 mismatch samples at tt, in the fast and low-power ranges and at both common modes (signoff sim run of signoff/narzcd.toml, bench offset, extracted core, data in `doc/data/offset_tt.csv` and `doc/data/offset_tt_summary.csv`). The same seeds give nearly the same offsets in both ranges. The mean is -0.02 mV in the fast range and +0.03 mV in the low-power range, the sigma 2.27 and 2.23 mV, and the upper 95% bound of the sigma 2.80 and 2.75 mV. The samples lie between -4.28 and +6.10 mV.
 
 ![Preamplifier gain at tt](img/preamp_gain_tt.png)
 
@@ -148,7 +148,7 @@ The differential gain of the preamplifier with the cell and the second stage as 
 
 ![Real part of the preamplifier output impedance at tt](img/zout_real_tt.png)
 
-The real part of the differential impedance at OP and OM from 1 kHz to 10 GHz, with the second stage as load and nominal devices (signoff sim run of signoff/narzcd.toml, bench zout, extracted macro, data in `doc/data/zout_real_tt.csv`). It falls from 19.7 kOhm (fast) and 47.5 kOhm (low-power) at low frequency to 10.8 and 19.2 ohm at 10 GHz, and stays positive over the whole band, which is the condition for the cell neither to latch nor to oscillate.
+The real part of the differential impedance at OP and OM from 1 kHz to 10 GHz, with the second stage as load and nominal devices (signoff sim run of signoff/narzcd.toml, bench zout, extracted core, data in `doc/data/zout_real_tt.csv`). It falls from 19.7 kOhm (fast) and 47.5 kOhm (low-power) at low frequency to 10.8 and 19.2 ohm at 10 GHz, and stays positive over the whole band, which is the condition for the cell neither to latch nor to oscillate.
 
 Three further sweeps run on the behavioural model and are recorded by `make sweeps`. Each CSV file names the runs and corners that it comes from in its comment lines.
 
@@ -171,7 +171,7 @@ Three further sweeps run on the behavioural model and are recorded by `make swee
 | ss_hot, fast | 7.19 / 4.97 / 2.34 | 0.10 / 3.68 / 30.0 | 0.0030 / 0.0082 | 0.0104 / 0.0120 |
 | ss_hot, low-power | 35.3 / 20.4 / 13.6 | 0.38 / 15.4 / 116.7 | 0.00004 / 0.0124 | 0.0005 / 0.0291 |
 
-The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted macro for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' within a factor of 3 in the fast range and is 1.1 to 300 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
+The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' within a factor of 3 in the fast range and is 1.1 to 300 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
 
 The model's agreement with the transistors is given in the section on the behavioural model.
 
@@ -179,7 +179,7 @@ The model's agreement with the transistors is given in the section on the behavi
 
 The cell presents a negative capacitance of 21.0 to 28.8 fF across OP and OM at 10 MHz (signoff run of signoff/ncap.toml, row cell_capacitance, extracted cell with the bias as schematic, outputs held at 0.38 V). At the same frequency the real part of its differential impedance is -115 to -230 kOhm, several times the preamplifier's differential load, and the zout rows show that the real part at OP and OM stays positive.
 
-`make cell-effect` runs the delay bench at tt in the fast range with the cell working at the normal 10 uA reference, and the same bench with the cell's current sources held off (PB2 tied to VDD) at a reference of 10, 12, 14 and 16 uA (signoff sim runs of signoff/narzcd.toml, benches delay and delay_cell_off, extracted macro):
+`make cell-effect` runs the delay bench at tt in the fast range with the cell working at the normal 10 uA reference, and the same bench with the cell's current sources held off (PB2 tied to VDD) at a reference of 10, 12, 14 and 16 uA (signoff sim runs of signoff/narzcd.toml, benches delay and delay_cell_off, extracted core):
 
 | CM (V) | Cell | IBIAS (uA) | Delay (ns) | Supply (uA) | Delay against the cell's |
 |---|---|---|---|---|---|
@@ -207,7 +207,7 @@ FAST, DCM, HYS1 and HYS0 are static, and a change of range moves every bias curr
 | ss_hot | 0.083 | 1.263 to 1.268 | 0.481 to 0.483 | 1.078 to 1.081 | 0.093 | 0.689 to 0.692 |
 | ff_cold | 0.058 | 0.949 to 0.954 | 0.295 to 0.296 | 0.824 to 0.826 | 0.075 | 0.486 to 0.488 |
 
-The figures come from the signoff run of signoff/narzcd.toml, row range_change (extracted macro), over both common modes and both signs of the overdrive. The change of code from 0 to 3 in the discontinuous range moves neither OUT nor a bias line.
+The figures come from the signoff run of signoff/narzcd.toml, row range_change (extracted core), over both common modes and both signs of the overdrive. The change of code from 0 to 3 in the discontinuous range moves neither OUT nor a bias line.
 
 | Corner | Least READY margin (us) | Change | READY after the write (us) |
 |---|---|---|---|
@@ -216,7 +216,7 @@ The figures come from the signoff run of signoff/narzcd.toml, row range_change (
 | ss_hot | 1.292 | fast to discontinuous | 2.561 |
 | ff_cold | 1.606 | fast to discontinuous | 2.561 |
 
-READY rises on the 128th clock edge after each write, 2.56 us plus the 1 ns from the clock's 50% point to the flip-flop's output, and 130 edges after reset release. Its margin is least where the settling is longest, into the discontinuous range, and stays above 1.2 us at every corner (row ready_margin, extracted macro, controller RTL in Icarus).
+READY rises on the 128th clock edge after each write, 2.56 us plus the 1 ns from the clock's 50% point to the flip-flop's output, and 130 edges after reset release. Its margin is least where the settling is longest, into the discontinuous range, and stays above 1.2 us at every corner (row ready_margin, extracted core, controller RTL in Icarus).
 
 The changes into the discontinuous range are the slow ones at every corner, and PB3 sets them: its discontinuous leg is two mirror units in series, about 1/6 uA, against about 1.4 pF of tail gates. A change that lowers the preamplifier's current makes OUT glitch while the tail still carries the higher current and its load has already switched: with +10 mV at CM 0 V, OUT is wrong for up to 28.0 ns after a change from the fast to the discontinuous range and 12.3 ns after one to the low-power range (ss_hot), and for 11.7 ns at tt. OUT must therefore be ignored for the settling time after any change of the range pins.
 
@@ -259,7 +259,7 @@ The figures come from the signoff run of signoff/narzcd.toml in the last whole C
 
 ## Noise
 
-The input-referred noise is an estimate from `.noise` on the whole comparator held at its trip point, because ngspice has neither a periodic noise analysis nor device noise in transient, and narzcd decides in continuous time. The figures come from the signoff run of signoff/narzcd.toml, bench noise, at tt (extracted macro), with the bench's 1 kOhm source resistors made silent. `signoff sim signoff/narzcd.toml noise --corner tt` gives the same values. The method is described in [doc/noise.md](noise.md).
+The input-referred noise is an estimate from `.noise` on the whole comparator held at its trip point, because ngspice has neither a periodic noise analysis nor device noise in transient, and narzcd decides in continuous time. The figures come from the signoff run of signoff/narzcd.toml, bench noise, at tt (extracted core), with the bench's 1 kOhm source resistors made silent. `signoff sim signoff/narzcd.toml noise --corner tt` gives the same values. The method is described in [doc/noise.md](noise.md).
 
 | Range | CM (V) | Density at 1 MHz (nV/sqrt(Hz)) | Input noise, 1 kHz to 10 GHz (uV rms) | Share of the poly loads (%) |
 |---|---|---|---|---|
@@ -294,7 +294,7 @@ The model bench (`tools/model_bench.py`, bench model in signoff/narzcd.toml) run
 | ss_hot | 5.94 to 6.16 | 1.54 to 2.15 |
 | ff_cold | 6.61 to 6.63 | 2.31 to 2.69 |
 
-These are from the signoff run of signoff/narzcd.toml, row model_delay, with the model fitted at each corner and compared with the extracted macro, at both common modes. The specification's limit is 15%.
+These are from the signoff run of signoff/narzcd.toml, row model_delay, with the model fitted at each corner and compared with the extracted core, at both common modes. The specification's limit is 15%. On the flat extracted macro in the last CI run the errors are 2.18 to 8.27% (row model_delay) and 4.90 to 7.27% in the discontinuous range at code 3 (row model_delay_dcm), and [doc/model.md](model.md) gives that range per corner.
 
 The model's rising delay is 0.8 to 9.1% shorter than the transistors' everywhere, and most in the fast range. Its falling delay is within 4.4% either way, except in the low-power range at ss_cold, where it is 9.9 to 10.2% shorter (19.32 against 21.52 ns at CM 0 V).
 
@@ -347,11 +347,11 @@ The fast and low-power ranges have no hysteresis, and the discontinuous range's 
 
 ### Input network
 
-The source impedance of 1 kOhm in the benches stands for the resistor of the sense network between the switch node and INP (and between the reference and INM). The inputs are PMOS gates and draw no DC current, and their capacitance is about 68 fF at 10 MHz in the fast range (model bench block run at tt, extracted macro), so the 1 kOhm alone adds about 0.07 ns. A filter capacitor on an input adds its time constant to the delay, and the filter should be the same on both inputs so that common-mode steps do not appear as a differential signal. A larger resistor adds its thermal noise to the figures of the noise section.
+The source impedance of 1 kOhm in the benches stands for the resistor of the sense network between the switch node and INP (and between the reference and INM). The inputs are PMOS gates and draw no DC current, and their capacitance is about 68 fF at 10 MHz in the fast range (model bench block run at tt, extracted core), so the 1 kOhm alone adds about 0.07 ns. A filter capacitor on an input adds its time constant to the delay, and the filter should be the same on both inputs so that common-mode steps do not appear as a differential signal. A larger resistor adds its thermal noise to the figures of the noise section.
 
 ### Supply decoupling
 
-The ripple figures are the shift of the mean trip point under a 100 mVpp square on VDD with 1 ns edges, at 10 and 50 MHz, with the reference drawn from the rippled supply. They show that a symmetric ripple does not bias the decision. The same runs print the difference between the trip points of the rising and the falling ramp under ripple (ripple bench, `ripple_window_mv`), which is at most 0.48 mV (low-power range, 50 MHz, ss_hot, extracted macro) and small against the offset. The mean shift does not describe a single decision made during a supply edge. Supply steps larger than 100 mV or with edges faster than 1 ns were not run. VDD should be decoupled to VSS close to narzcd, with the reference source on the same decoupled VDD.
+The ripple figures are the shift of the mean trip point under a 100 mVpp square on VDD with 1 ns edges, at 10 and 50 MHz, with the reference drawn from the rippled supply. They show that a symmetric ripple does not bias the decision. The same runs print the difference between the trip points of the rising and the falling ramp under ripple (ripple bench, `ripple_window_mv`), which is at most 0.48 mV (low-power range, 50 MHz, ss_hot, extracted core) and small against the offset. The mean shift does not describe a single decision made during a supply edge. Supply steps larger than 100 mV or with edges faster than 1 ns were not run. VDD should be decoupled to VSS close to narzcd, with the reference source on the same decoupled VDD.
 
 ### Offset and threshold budget
 
@@ -359,10 +359,10 @@ No trim is applied. The input-referred error of the threshold is the sum of the 
 
 | Source | Figure | Run |
 |---|---|---|
-| Systematic trip point, nominal devices | -0.07 to +0.20 mV | signoff run of signoff/narzcd.toml, rows trip_systematic and trip_systematic_dcm, four corners, extracted macro |
-| Random offset, sigma of 40 samples | 2.27 mV at most (2.80 mV upper 95% bound) | signoff run of signoff/narzcd.toml, rows offset_sigma and offset_sigma_dcm, tt, extracted macro |
-| Ripple, mean shift | 0.029 mV at most | signoff run of signoff/narzcd.toml, rows ripple_shift, ripple_shift_dcm and ripple_shift_50mhz, extracted macro |
-| Noise, rms | 0.094 mV at most | signoff run of signoff/narzcd.toml, bench noise, tt, extracted macro, estimate from `.noise` |
+| Systematic trip point, nominal devices | -0.07 to +0.20 mV | signoff run of signoff/narzcd.toml, rows trip_systematic and trip_systematic_dcm, four corners, extracted core |
+| Random offset, sigma of 40 samples | 2.27 mV at most (2.80 mV upper 95% bound) | signoff run of signoff/narzcd.toml, rows offset_sigma and offset_sigma_dcm, tt, extracted core |
+| Ripple, mean shift | 0.029 mV at most | signoff run of signoff/narzcd.toml, rows ripple_shift, ripple_shift_dcm and ripple_shift_50mhz, extracted core |
+| Noise, rms | 0.094 mV at most | signoff run of signoff/narzcd.toml, bench noise, tt, extracted core, estimate from `.noise` |
 
 Three sigma of the random offset and the largest systematic shift come to about 7.0 mV (8.6 mV with the upper bound of the sigma), and the ripple and noise add little. The current error at the zero crossing is this voltage divided by the transresistance of the sense network (V/A). The delay adds a late decision of the inductor current slope times the delay, which the controller can offset by moving INM. Where reverse current must not flow, the threshold at INM can be moved by the budget towards early turn-off, so that the switch turns off early at worst instead of late.
 
