@@ -153,15 +153,25 @@ def range_sources(env, r):
     return [f"vfast fast 0 dc {fast * vdd:g}", f"vdcm dcm 0 dc {dcm * vdd:g}"]
 
 
+def deck_head(env, r, title):
+    """Title, the run's header and netlist, the kit cells and the range's static pins."""
+    return [title,
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}",
+            ".include kit_cells.spice",
+            *range_sources(env, r)]
+
+
+def shared_bias(vdd, wires):
+    """s: one bias for the block fixtures, which draw no current from its lines."""
+    return fixture("s", ["xbias"], wires=wires) + [f"vs_sup s_vdd 0 {vdd}", "is_ref s_vdd s_ibias 10u"]
+
+
 def chain_deck(env, r):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
     wires = wiring_loads(env)
-    lines = ["narzcd chain runs for the behavioural model",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             ".include kit_cells.spice",
-             *range_sources(env, r)]
+    lines = deck_head(env, r, "narzcd chain runs for the behavioural model")
 
     # a: the whole chain with a supply source a block
     lines += fixture("a", BLOCKS, split_supply=True, wires=wires)
@@ -183,15 +193,7 @@ def block_deck(env, values, r):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
     wires = wiring_loads(env)
-    lines = ["narzcd block runs for the behavioural model",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             ".include kit_cells.spice",
-             *range_sources(env, r)]
-
-    # s: one bias for the block fixtures below, which draw no current from its lines
-    lines += fixture("s", ["xbias"], wires=wires)
-    lines += [f"vs_sup s_vdd 0 {vdd}", "is_ref s_vdd s_ibias 10u"]
+    lines = deck_head(env, r, "narzcd block runs for the behavioural model") + shared_bias(vdd, wires)
     lines_bias = ["PB1", "PB2", "PB3"]
 
     # b: second stage driven at OP, OM, free X
@@ -502,13 +504,7 @@ def step_deck(env, values, r):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
     wires = wiring_loads(env)
-    lines = ["narzcd block steps for the behavioural model",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             ".include kit_cells.spice",
-             *range_sources(env, r)]
-    lines += fixture("s", ["xbias"], wires=wires)
-    lines += [f"vs_sup s_vdd 0 {vdd}", "is_ref s_vdd s_ibias 10u"]
+    lines = deck_head(env, r, "narzcd block steps for the behavioural model") + shared_bias(vdd, wires)
     shared = ["PB1", "PB2", "PB3"]
 
     # k: preamplifier with X held at the rail that each step starts from

@@ -51,7 +51,7 @@ Every combination of the static pins gives exactly one range. The discontinuous 
 
 ## Results
 
-Every block is drawn, and every row of `signoff/narzcd.toml` simulates the flat extraction of the macro (capacitance only), with every top-level wire. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 3853 s) and are from the flat extracted macro. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
+Every block is drawn, and every row of `signoff/narzcd.toml` simulates the flat extraction of the macro (capacitance only), with every top-level wire. The figures below come from `signoff run` in the last whole CI run (`bash .ci/run` in a fresh clone, 4493 s) and are from the flat extracted macro. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives), each at CM 0 and 0.3 V and in each range that the row names.
 
 | Row | Limit | Result | Bench, worst case | Status |
 |---|---|---|---|---|
@@ -202,7 +202,7 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | `make logic` | the control block's self-checking bench and reset test in Icarus |
 | `make flow` | the control block through the OpenROAD flow into `build/flow`, with its slack, routing violations and idle current |
 
-`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 3853 s of wall time on 8 cores, with the configurations run side by side. That is over the 25 minutes that CI is held to, and it stands open in `signoff/pending`.
+`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 4493 s of wall time on 8 cores (3853 s in the run before it), with the configurations run side by side. That is over the 25 minutes that CI is held to, and it stands open in `signoff/pending`.
 
 ## Control block
 

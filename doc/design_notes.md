@@ -310,4 +310,4 @@ The offset bench's coarse ramp spans 20 mV either side (about 8 sigma at tt, aga
 The first whole run on the flat macro failed twice outside the design. The noise bench found no load resistor, because it looked for the preamplifier's instance (`xdut.xpre`) and the flat extraction names every device at the top level. The preamplifier's loads are the only res_high_po in narzcd, so the bench now finds them by the kit model's split into rhead and rbody, in the hierarchical and the flat netlist alike. The swapped-inputs fault moved the preamplifier's INP and INM labels, while the macro script wires to the pins' places, so the macro's LVS failed and the fault's build stopped, which is no catch. The fault now moves the macro's INP and INM pins with the labels, and the macro's LVS matches again.
 
 ### CI time with the flat macro
-The first whole CI run on the flat macro took 3853 s, against 1604 s before it. A fast-range delay run at ss_hot takes 52 s on the flat macro and 51 s on the leaf blocks (ngspice alone), so the extraction itself costs nothing. The time went to the model bench, which now runs 24 times (the discontinuous range's 8 runs of 150 to 190 s each on the flat macro), and to the configurations side by side, which keep about 18 ngspice processes on the 8 cores, so that a delay run took about 220 s. The spec phase of signoff/narzcd.toml took 3807 s. The wall time stands open in `signoff/pending`.
+The first whole CI run on the flat macro took 3853 s, against 1604 s before it. A fast-range delay run at ss_hot takes 52 s on the flat macro and 51 s on the leaf blocks (ngspice alone), so the extraction itself costs nothing. The time went to the model bench, which now runs 24 times (the discontinuous range's 8 runs of 150 to 190 s each on the flat macro), and to the configurations side by side, which keep about 18 ngspice processes on the 8 cores, so that a delay run took about 220 s. The spec phase of signoff/narzcd.toml took 3807 s. The next clean-clone run, with the two faults above mended, took 4493 s, with a few single runs of other work on the machine beside it. The wall time stands open in `signoff/pending`.
