@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet figures from the CSV files of doc/data."""
 import argparse
+import io
 import math
 import pathlib
 import sys
@@ -13,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
+import PIL.Image  # noqa: E402
 
 WIDTH_IN = 6.4
 HEIGHT_IN = 4.0
@@ -257,6 +259,9 @@ def finish(fig, axis, failures, bottom=0.06, **legend):
     """Failures marked, legend and layout set, for the sweep plots."""
     mark_failures(axis, failures)
     axis.legend(fontsize=legend.pop("fontsize", 7), **legend)
+    # the axes end above the caption, whose 6 pt lines take about 0.1 inch each
+    lines = max((text.get_text().count("\n") + 1 for text in fig.texts), default=0)
+    bottom = max(bottom, 0.02 + lines * 0.1 / HEIGHT_IN)
     fig.tight_layout(rect=(0, bottom, 1, 1))
     return fig
 
@@ -309,6 +314,15 @@ def sweep_ripple(table):
     return finish(fig, axis, failures, bottom=0.09, fontsize=6, ncol=3)
 
 
+def save_png(fig, path):
+    """The figure as a PNG of at most 256 colours, which keeps a plot of many lines small."""
+    buffer = io.BytesIO()
+    fig.savefig(buffer, dpi=DPI, format="png")
+    buffer.seek(0)
+    with PIL.Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=256).save(path, optimize=True)
+
+
 def draw(tables, out):
     """Every registered figure whose tables are given; every given table must be drawn."""
     unused = set(tables)
@@ -323,7 +337,7 @@ def draw(tables, out):
         fig = function(*(tables[stem] for stem in stems))
         path = pathlib.Path(out) / f"{stems[0]}.png"
         path.parent.mkdir(parents=True, exist_ok=True)
-        fig.savefig(path, dpi=DPI)
+        save_png(fig, path)
         plt.close(fig)
         if path.stat().st_size > LARGEST_PNG_BYTES:
             raise ValueError(f"{path}: {path.stat().st_size} bytes, more than {LARGEST_PNG_BYTES}")

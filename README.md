@@ -197,12 +197,12 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | `make cell-effect` | delay and supply current with the cell working and held off |
 | `make sweeps` | delay against overdrive, trip error against input slope and trip shift against ripple frequency on the model at tt and ss_hot, beside the transistors' ripple shift at 10 and 50 MHz, into `doc/data/` and `doc/img/` |
 | `make curves` | offset samples, preamplifier gain, output impedance and the trip points of each hysteresis code at tt into `doc/data/` |
-| `make plots` | the datasheet's plots from `doc/data/` into `doc/img/` (needs matplotlib) |
+| `make plots` | the datasheet's plots from `doc/data/` into `doc/img/` (needs matplotlib and Pillow) |
 | `make pictures` | pictures of the drawn blocks and the macro into `doc/img/` (needs the klayout Python module) |
 | `make logic` | the control block's self-checking bench and reset test in Icarus |
 | `make flow` | the control block through the OpenROAD flow into `build/flow`, with its slack, routing violations and idle current |
 
-`bash .ci/run` installs pytest and matplotlib, runs `make test`, and prints `signoff/pending` and the wall time. The last whole run in a fresh clone with an empty HOME took 4493 s of wall time on 8 cores (3853 s in the run before it), with the configurations run side by side. That is over the 25 minutes that CI is held to, and it stands open in `signoff/pending`.
+`bash .ci/run` installs pytest, matplotlib and Pillow, runs `make test`, and prints `signoff/pending` and the wall time. The last whole runs in a fresh clone with an empty HOME took 4493 and 4552 s of wall time on 8 cores (3853 s in the run before them), with the configurations run side by side. That is over the 25 minutes that CI is held to, and it stands open in `signoff/pending`.
 
 ## Control block
 
@@ -219,7 +219,7 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | ready | output | 1 | high from the 128th clock edge after reset release or after the last accepted write |
 | cfg_error | output | 1 | set by a write of range 3, which is rejected and leaves the setting in force; cleared by the next accepted write or by reset |
 
-Reset gives the low-power range with no hysteresis and ready low. The converter writes the range and code and then waits for READY before it acts on OUT. A write of the setting in force restarts the count as well. 128 cycles are 2.56 us at 50 MHz, against at most 1.27 us of settling in the macro, and the range_change row shows READY rising after OUT is valid at every corner.
+Reset gives the low-power range with no hysteresis and ready low. The converter writes the range and code and then waits for READY before it acts on OUT. A write of the setting in force restarts the count as well. 128 cycles are 2.56 us at 50 MHz, against at most 1.41 us of settling in the macro, and the range_change row shows READY rising after OUT is valid at every corner.
 
 Only what must see a write or a reset is clocked. One kit clock gate (`sky130_fd_sc_hd__dlclkp_1`) on clk, enabled by we and by a count in progress, clocks the register, the counter, ready and cfg_error, and a second gate behind it clocks the reset synchroniser until it has released. An idle block toggles one clock pin.
 

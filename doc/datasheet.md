@@ -70,7 +70,7 @@ Every figure below was taken with these conditions. The benches feed INP and INM
 
 The four corners are tt (tt, 1.80 V, 27 C, typical passives), ss_cold (ss, 1.62 V, -40 C, high passives), ss_hot (ss, 1.62 V, 125 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives). Min and max are taken over these corners, both common modes (0 and 0.3 V) and, where the row names no range, the fast and low-power ranges. The discontinuous range has rows of its own, at code 0 unless a row names a code. Typ is the worst value at tt, or the range at tt for the two-sided trip-point row. A row that the specification bounds at tt alone has no min or max.
 
-Unless a row says otherwise, the figures in this table, the curves and the sweeps were recorded in the CI run before the second stage, the output stage and the macro were drawn, from signoff/narzcd.toml on the extracted preamplifier, cell and bias (capacitance only) with the second stage, the output stage and the kit inverters as schematic. This netlist is called "extracted core" below. The README's results give every row again from the last CI run on the flat extracted macro, where the figures that moved most are the fast-range delay (4.38 to 6.00 ns), the low-power delay (20.27 to 26.48 ns), the discontinuous-range delay (47.0 to 64.4 ns), the least real part of the output impedance (6.55 ohm), the peaking (0.46 dB at most) and the model delay error (2.18 to 8.27%, and 4.90 to 7.27% in the discontinuous range at code 3).
+Unless a row says otherwise, the figures in this table and the curves were recorded in the CI run before the second stage, the output stage and the macro were drawn, from signoff/narzcd.toml on the extracted preamplifier, cell and bias (capacitance only) with the second stage, the output stage and the kit inverters as schematic. This netlist is called "extracted core" below. The README's results give every row again from the last CI run on the flat extracted macro, where the figures that moved most are the fast-range delay (4.38 to 6.00 ns), the low-power delay (20.27 to 26.48 ns), the discontinuous-range delay (47.0 to 64.4 ns), the least real part of the output impedance (6.55 ohm), the peaking (0.46 dB at most) and the model delay error (2.18 to 8.27%, and 4.90 to 7.27% in the discontinuous range at code 3).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
@@ -96,11 +96,11 @@ Unless a row says otherwise, the figures in this table, the curves and the sweep
 | Decision errors on a zero-crossing waveform | | 0 | 0 | 0 | | 0 | rows function and function_typical, extracted core |
 | Decision errors, discontinuous range | the same waveform at code 0, and a ramp with 4 mVpp of 20 MHz ringing at code 2 | 0 | 0 | 0 | | own row, 0 | row function_dcm, extracted core |
 | Decision errors after a supply ramp | 10 us and 100 ns ramps, every range | 0 | 0 | 0 | | 0 | rows startup and startup_dcm, extracted core |
-| Settling after a change of range | 10 mV overdrive either way, the six changes | 0.058 | 1.151 | 1.268 | us | own row, at most 2 | row range_change, extracted core |
-| READY after OUT is valid | the six changes and a code change, narzcd_ctrl at 50 MHz | 1.292 | 1.409 | 1.611 | us | own row, at least 0 | row ready_margin, extracted core, controller RTL in Icarus |
+| Settling after a change of range | 10 mV overdrive either way, the six changes | 0.058 | 1.278 | 1.415 | us | own row, at most 2 | bench range_change (the runs of row range_change), flat extracted macro |
+| READY after OUT is valid | the six changes and a code change, narzcd_ctrl at 50 MHz | 1.145 | 1.282 | 1.508 | us | own row, at least 0 | bench range_change (the runs of row ready_margin), flat extracted macro, controller RTL in Icarus |
 | Input noise density at 1 MHz, fast / low-power range | at the trip point, tt | | 9.79 / 14.46 | | nV/sqrt(Hz) | | bench noise, extracted core, estimate from .noise |
 | Input noise, 1 kHz to 10 GHz, fast / low-power range | at the trip point, tt | | 94.1 / 68.0 | | uV rms | | bench noise, extracted core, estimate from .noise |
-| Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt | | 68 / 62 | | fF | | bench model, block run, extracted core |
+| Input capacitance, fast / low-power range | 10 MHz, at the trip point, tt, the blocks without the macro's input routes, which add to the fast-range figure | | 68 / 62 | | fF | | bench model, block run, extracted core |
 | Model delay error | 10 mV overdrive, fast and low-power ranges | 1.54 | 6.48 | 10.22 | % | at most 15 | row model_delay, model against extracted core |
 | Preamplifier gain | cell and second stage as load, fast and low-power ranges | 4.53 | 4.66 | 6.25 | | own row, at least 4.5 | signoff/preamp.toml, row preamp_gain, extracted preamplifier, the rest schematic |
 | Preamplifier gain, discontinuous range | second stage as load, either FAST | 3.92 | 3.92 | 5.01 | | own row, at least 4.5 (open) | signoff/preamp.toml, row preamp_gain_dcm, extracted preamplifier, the rest schematic |
@@ -136,7 +136,7 @@ In the fast and low-power ranges the hysteresis switches sit on load units that 
 
 ## Curves
 
-All curves are at tt, from the runs named in their captions and in the comment lines of the CSV files in [doc/data](data).
+The curves are at tt and the model sweeps at tt and ss_hot, from the runs named in their captions and in the comment lines of the CSV files in [doc/data](data).
 
 ![Input offset at tt, 40 mismatch samples](img/offset_tt.png)
 
@@ -154,7 +154,7 @@ Three further sweeps run on the behavioural model and are recorded by `make swee
 
 ![Delay against overdrive, model](img/sweep_delay_overdrive.png)
 
-`doc/img/sweep_delay_overdrive.png` (data in `doc/data/sweep_delay_overdrive.csv`) gives the delay against the overdrive past the trip point, in the fast and low-power ranges. It is the curve to use where the sense network gives an overdrive other than 10 mV.
+`doc/img/sweep_delay_overdrive.png` (data in `doc/data/sweep_delay_overdrive.csv`) gives the delay against the overdrive past the trip point in the three ranges, the discontinuous one at code 0. The model is held to the transistors at 10 mV only (rows model_delay and model_delay_dcm, within 15% on the flat extracted macro), so the curve gives the trend for other overdrives, not a bound.
 
 ![Trip error against input slope, model](img/sweep_trip_slope.png)
 
@@ -166,12 +166,14 @@ Three further sweeps run on the behavioural model and are recorded by `make swee
 
 | Corner, range | Delay at 1 / 10 / 100 mV (ns) | Trip lag at 0.01 / 1 / 10 mV/ns (mV) | Ripple shift at 10 MHz, model / transistors (mV) | Ripple shift at 50 MHz, model / transistors (mV) |
 |---|---|---|---|---|
-| tt, fast | 6.23 / 4.31 / 2.07 | 0.09 / 3.10 / 25.5 | 0.0114 / 0.0054 | 0.0090 / 0.0121 |
-| tt, low-power | 31.9 / 18.3 / 13.1 | 0.35 / 14.0 / 107.3 | 0.0016 / 0.0018 | 0.0007 / 0.0186 |
-| ss_hot, fast | 7.19 / 4.97 / 2.34 | 0.10 / 3.68 / 30.0 | 0.0030 / 0.0082 | 0.0104 / 0.0120 |
-| ss_hot, low-power | 35.3 / 20.4 / 13.6 | 0.38 / 15.4 / 116.7 | 0.00004 / 0.0124 | 0.0005 / 0.0291 |
+| tt, fast | 8.56 / 5.02 / 2.45 | 0.12 / 4.18 / 31.5 | 0.0118 / 0.0022 | 0.0015 / 0.0056 |
+| tt, low-power | 49.6 / 23.4 / 16.3 | 0.44 / 18.1 / 133.0 | 0.0206 / 0.0068 | 0.0026 / 0.0067 |
+| tt, discontinuous | 107.0 / 54.3 / 36.7 | 0.77 / 38.1 / 295.3 | 0.0172 / 0.0071 | 0.0007 / 0.0693 |
+| ss_hot, fast | 9.73 / 5.85 / 2.76 | 0.13 / 4.86 / 36.5 | 0.0124 / 0.0082 | 0.0011 / 0.0013 |
+| ss_hot, low-power | 56.3 / 25.6 / 16.6 | 0.48 / 19.7 / 142.0 | 0.0299 / 0.0131 | 0.0002 / 0.0007 |
+| ss_hot, discontinuous | 119.9 / 59.6 / 37.5 | 0.84 / 41.4 / 314.4 | 0.0148 / 0.0242 | 0.0031 / 0.0429 |
 
-The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner, and bench ripple on the extracted core for the transistor column), at CM 0 V. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. The model's ripple shift agrees with the transistors' within a factor of 3 in the fast range and is 1.1 to 300 times smaller in the low-power range, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
+The table comes from `make sweeps` (signoff sim runs of signoff/narzcd.toml, bench sweeps on the model fitted at each corner and range to block runs of the drawn blocks with the macro's wiring, and bench ripple on the flat extracted macro for the transistor column), at CM 0 V, the discontinuous range at code 0. The trip lag is the mean, over both ramp directions, of how far the input has passed the trip point when OUT switches. In the low-power range the falling delay shortens little with overdrive, because the XB edge on the pull-up of about 1 uA sets it. In the fast and low-power ranges the model's ripple shift is within a factor of 5.3 of the transistors', larger at 10 MHz and smaller at 50 MHz, and in the discontinuous range it is within a factor of 2.5 at 10 MHz and 14 to 98 times smaller at 50 MHz, because its even-order supply term comes from static trip points and does not hold the rectification of a fast ripple in the transistors. The ripple curve is therefore a guide to the shape of the frequency dependence, and the transistor figures stand for the shift itself.
 
 The model's agreement with the transistors is given in the section on the behavioural model.
 
@@ -202,23 +204,23 @@ FAST, DCM, HYS1 and HYS0 are static, and a change of range moves every bias curr
 
 | Corner | Low-power to fast (us) | Fast to discontinuous (us) | Discontinuous to low-power (us) | Low-power to discontinuous (us) | Discontinuous to fast (us) | Fast to low-power (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.066 | 1.145 to 1.151 | 0.413 to 0.414 | 0.989 to 0.991 | 0.079 | 0.600 to 0.603 |
-| ss_cold | 0.058 to 0.059 | 0.983 to 0.987 | 0.382 to 0.383 | 0.820 to 0.821 | 0.064 to 0.065 | 0.508 to 0.509 |
-| ss_hot | 0.083 | 1.263 to 1.268 | 0.481 to 0.483 | 1.078 to 1.081 | 0.093 | 0.689 to 0.692 |
-| ff_cold | 0.058 | 0.949 to 0.954 | 0.295 to 0.296 | 0.824 to 0.826 | 0.075 | 0.486 to 0.488 |
+| tt | 0.066 | 1.274 to 1.278 | 0.299 to 0.303 | 1.061 to 1.062 | 0.080 | 0.663 to 0.665 |
+| ss_cold | 0.058 to 0.059 | 1.083 to 1.087 | 0.231 to 0.238 | 0.849 to 0.851 | 0.064 to 0.065 | 0.557 to 0.558 |
+| ss_hot | 0.083 | 1.411 to 1.415 | 0.441 to 0.444 | 1.177 to 1.180 | 0.093 | 0.764 to 0.767 |
+| ff_cold | 0.062 | 1.052 to 1.055 | 0.110 | 0.867 to 0.868 | 0.075 | 0.536 to 0.537 |
 
-The figures come from the signoff run of signoff/narzcd.toml, row range_change (extracted core), over both common modes and both signs of the overdrive. The change of code from 0 to 3 in the discontinuous range moves neither OUT nor a bias line.
+The figures come from signoff sim runs of signoff/narzcd.toml, bench range_change at the four corners, both common modes and both signs of the overdrive, on the flat extracted macro; these are the runs that rows range_change and ready_margin judge. The change of code from 0 to 3 in the discontinuous range moves neither OUT nor a bias line.
 
 | Corner | Least READY margin (us) | Change | READY after the write (us) |
 |---|---|---|---|
-| tt | 1.409 | fast to discontinuous | 2.561 |
-| ss_cold | 1.573 | fast to discontinuous | 2.561 |
-| ss_hot | 1.292 | fast to discontinuous | 2.561 |
-| ff_cold | 1.606 | fast to discontinuous | 2.561 |
+| tt | 1.282 | fast to discontinuous | 2.561 |
+| ss_cold | 1.473 | fast to discontinuous | 2.561 |
+| ss_hot | 1.145 | fast to discontinuous | 2.561 |
+| ff_cold | 1.505 | fast to discontinuous | 2.561 |
 
-READY rises on the 128th clock edge after each write, 2.56 us plus the 1 ns from the clock's 50% point to the flip-flop's output, and 130 edges after reset release. Its margin is least where the settling is longest, into the discontinuous range, and stays above 1.2 us at every corner (row ready_margin, extracted core, controller RTL in Icarus).
+READY rises on the 128th clock edge after each write, 2.56 us plus the 1 ns from the clock's 50% point to the flip-flop's output, and 130 edges after reset release. Its margin is least where the settling is longest, into the discontinuous range, and stays above 1.1 us at every corner (the same runs, flat extracted macro, controller RTL in Icarus).
 
-The changes into the discontinuous range are the slow ones at every corner, and PB3 sets them: its discontinuous leg is two mirror units in series, about 1/6 uA, against about 1.4 pF of tail gates. A change that lowers the preamplifier's current makes OUT glitch while the tail still carries the higher current and its load has already switched: with +10 mV at CM 0 V, OUT is wrong for up to 28.0 ns after a change from the fast to the discontinuous range and 12.3 ns after one to the low-power range (ss_hot), and for 11.7 ns at tt. OUT must therefore be ignored for the settling time after any change of the range pins.
+The changes into the discontinuous range are the slow ones at every corner, and PB3 sets them: its discontinuous leg is two mirror units in series, about 1/6 uA, against about 1.4 pF of tail gates. A change that lowers the preamplifier's current makes OUT glitch while the tail still carries the higher current and its load has already switched: with +10 mV at CM 0 V, OUT is wrong for 25.2 ns after a change from the fast to the discontinuous range at ss_hot, and in the same runs it does not glitch after any other change or at the other corners. OUT must therefore be ignored for the settling time after any change of the range pins.
 
 ## Control block
 
@@ -335,7 +337,7 @@ IBIAS must be fed 10 uA from a current source tied to VDD, for example a PMOS mi
 
 ### Choosing and changing the range
 
-The fast range suits continuous conduction at heavy load, where a late decision lets the inductor current run negative. The low-power range suits light load, where the comparator's current is a large part of the losses. The discontinuous range suits a discontinuous-mode controller, which waits for the zero crossing once a cycle at the lowest current and can take up to 100 ns for it. FAST, DCM, HYS1 and HYS0 must be driven to VSS or VDD and must not float. A change is best made while the low-side switch is off, and OUT must be ignored for the settling time after every change of the range pins. With `narzcd_ctrl` the controller writes the new range and waits for READY, which covers that time at every corner. That time is at most 1.27 us (into the discontinuous range) and at most 0.69 us between the fast and low-power ranges, at the four corners. The project's range_change row holds it under 2 us, which is two switching periods of a 1 MHz converter, and a blanking time of 2 us after every change covers that row. The settling time was not run at the crossings that the four corners leave out.
+The fast range suits continuous conduction at heavy load, where a late decision lets the inductor current run negative. The low-power range suits light load, where the comparator's current is a large part of the losses. The discontinuous range suits a discontinuous-mode controller, which waits for the zero crossing once a cycle at the lowest current and can take up to 100 ns for it. FAST, DCM, HYS1 and HYS0 must be driven to VSS or VDD and must not float. A change is best made while the low-side switch is off, and OUT must be ignored for the settling time after every change of the range pins. With `narzcd_ctrl` the controller writes the new range and waits for READY, which covers that time at every corner. That time is at most 1.41 us (into the discontinuous range) and at most 0.77 us between the fast and low-power ranges, at the four corners (bench range_change, flat extracted macro). The project's range_change row holds it under 2 us, which is two switching periods of a 1 MHz converter, and a blanking time of 2 us after every change covers that row. The settling time was not run at the crossings that the four corners leave out.
 
 ### Hysteresis code
 
@@ -347,7 +349,7 @@ The fast and low-power ranges have no hysteresis, and the discontinuous range's 
 
 ### Input network
 
-The source impedance of 1 kOhm in the benches stands for the resistor of the sense network between the switch node and INP (and between the reference and INM). The inputs are PMOS gates and draw no DC current, and their capacitance is about 68 fF at 10 MHz in the fast range (model bench block run at tt, extracted core), so the 1 kOhm alone adds about 0.07 ns. A filter capacitor on an input adds its time constant to the delay, and the filter should be the same on both inputs so that common-mode steps do not appear as a differential signal. A larger resistor adds its thermal noise to the figures of the noise section.
+The source impedance of 1 kOhm in the benches stands for the resistor of the sense network between the switch node and INP (and between the reference and INM). The inputs are PMOS gates and draw no DC current, and their capacitance is about 68 fF at 10 MHz in the fast range for the blocks, without the macro's input routes, which add to it (model bench block run at tt, extracted core). The 1 kOhm alone adds under 0.1 ns. A filter capacitor on an input adds its time constant to the delay, and the filter should be the same on both inputs so that common-mode steps do not appear as a differential signal. A larger resistor adds its thermal noise to the figures of the noise section.
 
 ### Supply decoupling
 

@@ -311,3 +311,6 @@ The first whole run on the flat macro failed twice outside the design. The noise
 
 ### CI time with the flat macro
 The first whole CI run on the flat macro took 3853 s, against 1604 s before it. A fast-range delay run at ss_hot takes 52 s on the flat macro and 51 s on the leaf blocks (ngspice alone), so the extraction itself costs nothing. The time went to the model bench, which now runs 24 times (the discontinuous range's 8 runs of 150 to 190 s each on the flat macro), and to the configurations side by side, which keep about 18 ngspice processes on the 8 cores, so that a delay run took about 220 s. The spec phase of signoff/narzcd.toml took 3807 s. The next clean-clone run, with the two faults above mended, took 4493 s, with a few single runs of other work on the machine beside it. The wall time stands open in `signoff/pending`.
+
+### Sweep plots with the third range
+With the discontinuous range the sweep plots have six lines and a five-line caption. `tools/plots.py` refused two of them as over its 60 kB bound for a committed PNG (60.6 and 72.6 kB as 8-bit RGBA), and the caption ran into the x-axis label. The plots are now saved with a palette of 256 colours (19 to 25 kB), and the axes end above the caption's lines.
