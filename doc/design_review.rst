@@ -69,7 +69,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had read
      - The model gets a smooth even-order supply term beside the coupling, both fitted to transistor ripple runs at each corner, and the sweep records the model's shift beside the transistors' at 10 and 50 MHz.
      - model bench and the ripple-frequency sweep of ``make sweeps``
      - Not built yet. The transistors shift by at most 0.074 mV at 10 MHz and 0.077 mV at 50 MHz, so the term is small, but it must still be fitted and compared.
-     - The model carries the even-order term ``ksup2`` beside a coupling with a low- and a high-frequency part either side of a pole. They are fitted at each corner to transistor runs of the chain of blocks: trip points at the ripple's two supply levels (vdd +/- 50 mV) and the answer of X to the supply against frequency. The sweep of ``make sweeps`` records both (``doc/data/sweep_ripple.csv``, CM 0 V, transistors on the flat extracted macro): at tt the model shifts by 0.0118 and 0.0015 mV at 10 and 50 MHz in the fast range against the transistors' 0.0022 and 0.0056 mV, by 0.0206 and 0.0026 mV in the low-power range against 0.0068 and 0.0067 mV, and by 0.0172 and 0.0007 mV in the discontinuous range against 0.0071 and 0.0693 mV. The static even-order term does not hold the transistors' rectification of a fast ripple, so at 50 MHz the model's shift is 2.6 to 98 times too small.
+     - The model carries the even-order term ``ksup2`` beside a coupling with a low- and a high-frequency part either side of a pole. They are fitted at each corner to transistor runs of the chain of blocks: trip points at the ripple's two supply levels (vdd +/- 50 mV) and the answer of X to the supply against frequency. The sweep of ``make sweeps`` records both (``doc/data/sweep_ripple.csv``, CM 0 V, transistors on the flat extracted macro, tabulated in the datasheet's Curves section). The static even-order term does not hold the transistors' rectification of a fast ripple, so at 50 MHz and tt the model's shift is 2.6 to 98 times too small.
    * - R6
      - At ss_hot, and at ff, 125 C, 1.62 V, low-power range, CM 0 V, 50 mV past the trip, a load with the fast range's output level leaves the input pair in triode, and a w = 1, l = 0.5 um load switch adds about 0.1 V in the fast range.
      - high

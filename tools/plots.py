@@ -104,6 +104,12 @@ def new_figure(title, comment, rows=1, columns=1):
     return fig, axes
 
 
+def layout_above_caption(fig):
+    """Axes laid out above the caption of new_figure, whose 6 pt lines take about 0.1 inch each."""
+    lines = max(text.get_text().count("\n") + 1 for text in fig.texts)
+    fig.tight_layout(rect=(0, 0.02 + lines * 0.1 / HEIGHT_IN, 1, 1))
+
+
 def range_label(fast, dcm=0.0):
     if dcm == 1.0:
         return "discontinuous range"
@@ -145,7 +151,7 @@ def offset_histogram(samples, summary):
         axis.set_xlabel("offset (mV)", fontsize=8)
     for row in axes:
         row[0].set_ylabel("samples", fontsize=8)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    layout_above_caption(fig)
     return fig
 
 
@@ -170,7 +176,7 @@ def hysteresis_codes(table):
     axis.grid(True, linewidth=0.3)
     axis.tick_params(labelsize=7)
     axis.legend(fontsize=7)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    layout_above_caption(fig)
     return fig
 
 
@@ -196,7 +202,7 @@ def preamp_gain(table):
         raise ValueError(f"{table.path}: a gain magnitude is not positive")
     fig, _ = frequency_plot(table, "gain", "Preamplifier differential gain at tt, extracted preamplifier",
                             "gain (dB)", lambda gain: 20 * np.log10(gain))
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    layout_above_caption(fig)
     return fig
 
 
@@ -209,7 +215,7 @@ def output_impedance(table):
         axis.set_yscale("log")
     else:
         axis.set_yscale("symlog", linthresh=1.0)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    layout_above_caption(fig)
     return fig
 
 
@@ -255,14 +261,11 @@ def mark_failures(axis, failures):
                   transform=axis.get_xaxis_transform(), label="failed" if index == 0 else None)
 
 
-def finish(fig, axis, failures, bottom=0.06, **legend):
+def finish(fig, axis, failures, **legend):
     """Failures marked, legend and layout set, for the sweep plots."""
     mark_failures(axis, failures)
     axis.legend(fontsize=legend.pop("fontsize", 7), **legend)
-    # the axes end above the caption, whose 6 pt lines take about 0.1 inch each
-    lines = max((text.get_text().count("\n") + 1 for text in fig.texts), default=0)
-    bottom = max(bottom, 0.02 + lines * 0.1 / HEIGHT_IN)
-    fig.tight_layout(rect=(0, bottom, 1, 1))
+    layout_above_caption(fig)
     return fig
 
 
@@ -311,7 +314,7 @@ def sweep_ripple(table):
         failures += [(value, f"C{index}") for value in missed]
     both = np.concatenate([table.column("model_shift_mv"), table.column("transistor_shift_mv")])
     positive_scale(axis, both, 1e-4)
-    return finish(fig, axis, failures, bottom=0.09, fontsize=6, ncol=3)
+    return finish(fig, axis, failures, fontsize=6, ncol=3)
 
 
 def save_png(fig, path):

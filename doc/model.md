@@ -28,7 +28,7 @@ The transistors that the model is compared with are the flat extracted macro, wh
 
 X pushes the preamplifier's output down as it rises, through the second-stage pair's gate-drain capacitance, over its whole range (kick_low) and more over its upper range (kick), where the pair device on OM is in triode. The output stage's gate-drain capacitance acts on X itself: while XB falls it draws charge from X, which stalls on its way up. Both slow the rising edge. Without them the model's rising delay in the discontinuous range was 11.2% short at tt, and 7.6% short with them, against the extracted blocks under the top-level schematic (`signoff sim signoff/narzcd.toml model --corner tt --samples 0 --at dcm=1 --at fast=0 --at hys=3 --at vcm=0.0,0.3` while the bench listed the five blocks alone).
 
-`tau_range` is not fitted. Its default (200 ns) is of the order of the transistors' settling after a change of range (0.06 to 0.77 us between the fast and low-power ranges and up to 1.41 us into the discontinuous range, to within 2 mV on every bias line, bench `range_change`, flat extracted macro), so the model does not stand in for that bench.
+`tau_range` is not fitted. Its default (200 ns) lies within the spread of the transistors' settling times after a change of range (bench `range_change`, flat extracted macro, tabulated in the datasheet's Range change section), so the model does not stand in for that bench.
 
 ## Discontinuous range
 
